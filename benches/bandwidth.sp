@@ -1,0 +1,54 @@
+bandwidth: rise time with the bandwidth capacitors, 12 fC into a 50 pF strip
+* -----------------------------------------------------------------------------
+* bandwidth.sp  Rise time at BW=01, 10 and 11
+* -----------------------------------------------------------------------------
+.param q=12f cdet=50p bw0=0 bw1=0
+.param vstep={q*3000/10/cdet}
+.include cells/preamp.sp
+
+* channel and board
+vdd   vdd  0    {vdd}
+xdut  in   out  rstb bw0  bw1  rset vdd  0    preamp
+rset  rset 0    4.64k
+xcl   out  0    cap_cmim w=14.1u l=14.1u
+
+* controls through 1 kohm, 200 ps edges
+vrst  rsts 0    pwl(0 0 2u 0 2.0002u {vdd})
+rrst  rsts rstb 1k
+vbw0  bws0 0    {bw0*vdd}
+rbw0  bws0 bw0  1k
+vbw1  bws1 0    {bw1*vdd}
+rbw1  bws1 bw1  1k
+
+* charge injection
+vqfc  qfc  0    {q*1e15}
+vinj  inj  0    pwl(0 0 3u 0 3.0001u {-vstep})
+rdiv1 inj  div  2990
+rdiv2 div  0    10
+cdet  div  in   {cdet}
+
+.control
+save out qfc
+
+* one run for each setting, named bw1 bw0
+foreach setting 01 10 11
+  let code = $setting
+  let high = floor(code/10)
+  let low = code - 10*high
+  alterparam bw1 = $&high
+  alterparam bw0 = $&low
+  reset
+  tran 0.1n 3.6u 1.9u
+
+  meas tran base avg v(out) from=2.8u to=2.99u
+  meas tran top  avg v(out) from=3.4u to=3.59u
+  let step_v = top - base
+  let gain_mv_fc = step_v*1e3/abs(v(qfc)[0])
+  let level90 = base + 0.9*step_v
+  meas tran t90 when v(out)=level90 rise=1 from=3u
+  let rise_ns = (t90 - 3.00005u)*1e9
+  echo "gain_bw{$setting}_mv_fc = $&gain_mv_fc"
+  echo "rise_bw{$setting}_ns = $&rise_ns"
+end
+.endc
+.end

@@ -1,0 +1,33 @@
+baseline: Out with reset held, 50 pF strip, no charge
+* -----------------------------------------------------------------------------
+* baseline.sp  Untrimmed baseline with reset held
+* -----------------------------------------------------------------------------
+.param cdet=50p
+.include cells/preamp.sp
+
+* channel and board
+vdd   vdd  0    {vdd}
+xdut  in   out  rstb bw0  bw1  rset vdd  0    preamp
+rset  rset 0    4.64k
+xcl   out  0    cap_cmim w=14.1u l=14.1u
+
+* controls through 1 kohm
+rrst  rstb 0    1k
+rbw0  bw0  0    1k
+rbw1  bw1  0    1k
+
+* strip on its divider, no injection
+rdiv1 div  0    2990
+rdiv2 div  0    10
+cdet  div  in   {cdet}
+
+.control
+save out
+tran 0.5n 300n
+meas tran base avg v(out) from=100n to=300n
+let out_mv = base*1e3
+echo "out_mv = $&out_mv"
+let id_ua = @n.xdut.xcore.xamp.xm1.nsg13_lv_nmos[ids]*1e6
+echo "id_ua = $&id_ua"
+.endc
+.end

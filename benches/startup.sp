@@ -1,0 +1,102 @@
+startup: supply ramps of 1 us and 100 us with reset held, 50 pF strip
+* -----------------------------------------------------------------------------
+* startup.sp  Power-up time and start-up check
+* -----------------------------------------------------------------------------
+.param cdet=50p ramp=1u
+.include cells/preamp.sp
+
+* channel and board
+* The ramp has no DC value, because the transient would start from it.
+* The live operating point takes the final supply from vfin instead.
+vdd   vdd  0    pwl(0 0 {ramp} {vdd})
+vfin  fin  0    {vdd}
+xdut  in   out  rstb bw0  bw1  rset vdd  0    preamp
+rset  rset 0    4.64k
+xcl   out  0    cap_cmim w=14.1u l=14.1u
+
+* controls through 1 kohm, all low
+rrst  rstb 0    1k
+rbw0  bw0  0    1k
+rbw1  bw1  0    1k
+
+* strip on its divider, no injection
+rdiv1 div  0    2990
+rdiv2 div  0    10
+cdet  div  in   {cdet}
+
+.control
+save out fin vdd#branch
+set span_us = 2000
+
+* live operating point
+* A start-up that fails leaves the reference at zero current while reset
+* still holds In and Out at a steady level, so each ramp must end at this
+* point. The first op only reads the final supply back from vfin.
+op
+let final_supply = v(fin)
+alter vdd dc = $&final_supply
+op
+let live_out = v(out)
+let live_current = -i(vdd)
+let live_id = @n.xdut.xcore.xamp.xm1.nsg13_lv_nmos[ids]
+let live_out_mv = live_out*1e3
+let live_current_ma = live_current*1e3
+let live_id_ua = live_id*1e6
+echo "live_out_mv = $&live_out_mv"
+echo "live_current_ma = $&live_current_ma"
+echo "live_id_ua = $&live_id_ua"
+set live_out = "$&live_out"
+set live_current = "$&live_current"
+set live_ok = 1
+
+* The input device runs near 650 uA, and a dead reference leaves it near zero.
+if live_id < 100u
+  echo "reason: the operating point at the final supply has no bias current"
+  set live_ok = 0
+end
+
+* supply ramps
+set worst = 0
+foreach ramp_us 1 100
+  let rise = $ramp_us*1e-6
+  alterparam ramp = $&rise
+  reset
+  tran 1u {$span_us}u
+
+  * final state against the live point
+  let last = length(v(out)) - 1
+  let final_out = v(out)[last]
+  let final_current = -i(vdd)[last]
+  let final_out_mv = final_out*1e3
+  let final_current_ma = final_current*1e3
+  echo "final_out_{$ramp_us}us_ramp_mv = $&final_out_mv"
+  echo "final_current_{$ramp_us}us_ramp_ma = $&final_current_ma"
+  let out_error = abs(final_out - $live_out)
+  let current_error = abs(final_current - $live_current)/$live_current
+  set started = $live_ok
+  if out_error > 5m
+    echo "reason: Out after the $ramp_us us ramp is more than 5 mV from the live point"
+    set started = 0
+  end
+  if current_error > 0.1
+    echo "reason: supply current after the $ramp_us us ramp is more than 10 % from the live point"
+    set started = 0
+  end
+
+  * settling to within 1 mV of the final level
+  if $started = 1
+    let deviation = abs(v(out) - final_out)
+    meas tran settled when deviation=1m cross=last
+    let ready = settled*1e6
+  else
+    let ready = $span_us + 1
+  end
+  echo "ready_{$ramp_us}us_ramp_us = $&ready"
+  if ready > $worst
+    set worst = "$&ready"
+  end
+end
+
+echo "ready_us = $worst"
+.endc
+.end

@@ -1,0 +1,108 @@
+=============================
+kimstrip-preamp design review
+=============================
+
+1. Scope
+========
+
+The plan of the channel (blocks, budgets, benches) was read against the
+specification and the locked limits by reviewers who had no part in it, and
+later by a second reader. They worked concrete cases by hand and reported only
+faults they could show. Every finding below changed the plan or is still open,
+and each names the test or run that covers it. No limit of the specification
+was eased.
+
+2. Findings
+===========
+
+The table lists each finding with its failing case, its severity, the fix and
+the run that covers it. "Covered" means the named run exists and was run on the
+schematic at the four corners of the locked limits; "later" means the part is
+not built yet and the case is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Noise bench with reset open: In has no DC path but the open gate, so
+       the input device's gate current drags the operating point to a rail
+       and .noise linearises a dead amplifier. With reset closed instead the
+       noise gain is 1 and ENC reads about 345 e.
+     - serious
+     - rstb has a DC value of vdd and a PWL for the transient. A noiseless
+       1 GH inductor from Out to In is the bench-only DC path. The deck writes
+       no spectrum unless the open-loop Out lies within 5 mV of the
+       transient's baseline and the branch current is live.
+     - noise bench at every corner (covered); the trip without the DC path is
+       recorded in the design notes
+   * - R2
+     - Start-up counted 50 us from the start of a 100 us ramp, when the supply
+       is only 0.54 to 0.66 V.
+     - serious
+     - Bound of 1 ms from the ramp's start with 1 us and 100 us ramps; static
+       current-sensing start-up.
+     - startup bench at every corner (covered)
+   * - R3
+     - At slow, the 1:40 mirror multiplies the reference's noise at the load.
+       A capacitor alone on vbp leaves about 1700 e in band.
+     - serious
+     - vbp and vbpc pass through RC low-pass filters with the pole at or
+       below 2 kHz.
+     - noise bench at every corner (covered); per-source noise in the
+       datasheet (later)
+   * - R4
+     - The ENC budget left out the 10 ohm of the injection divider and the
+       input device's 1/f noise, which counts fully without a shaper.
+     - serious
+     - Noise shares per source; input device W*L 360 um2 at L 0.4 um; gm
+       near 15 mS.
+     - noise bench at every corner (covered)
+   * - R5
+     - With a PTAT bias A0 rises at the cold fast corner; above about 930 it
+       breaks 2.4 mV/fC when the MIM is at its low corner.
+     - minor
+     - A0 is set by a low-tempco rppd resistor on Out (the boosted cascodes
+       alone give several thousand), and printed by the tran bench.
+     - tran bench at every corner, figure a0 (covered)
+   * - R6
+     - The beta multiplier's current was taken as n*UT*ln(K)/Rset; with the
+       degenerated device's bulk on the substrate it is closer to
+       UT*ln(K)/Rset, which gives too little gm.
+     - minor
+     - Rset is chosen from a simulated gm at typical; gm is printed.
+     - tran bench, figure gm_ms (covered)
+   * - R7
+     - Headroom at cold: baseline, swing, load and cascode saturation added to
+       1.12 V at 1.08 V supply.
+     - minor
+     - Baseline at most 0.5 V at cold; the input device's Vgs gives about
+       0.34 V there.
+     - linearity and channel benches at the cold corner (covered)
+   * - S1
+     - A channel whose reference never starts passes the start-up row,
+       because Out is stable at a wrong level, and the channel bench started
+       from an operating point that can be the live one.
+     - serious
+     - The channel bench starts from a supply ramp. The startup bench fails
+       unless each ramp ends at the live Out and supply current.
+     - channel and startup benches at every corner (covered)
+   * - S2
+     - The model clips only at the rails, so a 260 fC sweep looks linear
+       where the transistors saturate near the load's knee.
+     - minor
+     - Clip levels and knee come from a DC transfer of preamp_core at the
+       same corner; the model is compared at one charge beyond the knee.
+     - model bench (later; listed)
+   * - S3
+     - At slow, the load's 0.4 V overdrive, the cascode, the swing and the
+       margin exceed 1.08 V above a 0.35 V baseline.
+     - minor
+     - The baseline is lower than planned (0.29 V at slow) and the load runs
+       at about 0.33 V Vdsat; the margin is checked at every corner.
+     - linearity bench at slow and cold (covered)
