@@ -4,11 +4,12 @@ baseline: Out with reset held, 50 pF strip, no charge
 * -----------------------------------------------------------------------------
 .param cdet=50p
 .include cells/preamp.sp
+.option method=gear reltol=1e-4
 
 * channel and board
 vdd   vdd  0    {vdd}
 xdut  in   out  rstb bw0  bw1  rset vdd  0    preamp
-rset  rset 0    4.64k
+rset  rset 0    4.22k
 xcl   out  0    cap_cmim w=14.1u l=14.1u
 
 * controls through 1 kohm

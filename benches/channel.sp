@@ -12,7 +12,7 @@ channel: whole channel from power-up, 12 fC into 50 pF, reset and recovery
 * The supply ramps from 0 V, so the bias start-up is part of every run.
 vdd   vdd  0    pwl(0 0 10u {vdd})
 xdut  in   out  rstb bw0  bw1  rset vdd  0    preamp
-rset  rset 0    4.64k
+rset  rset 0    4.22k
 xcl   out  0    cap_cmim w=14.1u l=14.1u
 
 * controls through 1 kohm, 200 ps edges

@@ -7,11 +7,12 @@ linearity: charge gain from 2 to 40 fC into a 50 pF strip
 .param v1={q1*300/cdet} v2={q2*300/cdet} v3={q3*300/cdet}
 .param v4={q4*300/cdet} v5={q5*300/cdet} v6={q6*300/cdet}
 .include cells/preamp.sp
+.option method=gear reltol=1e-4
 
 * channel and board
 vdd   vdd  0    {vdd}
 xdut  in   out  rstb bw0  bw1  rset vdd  0    preamp
-rset  rset 0    4.64k
+rset  rset 0    4.22k
 xcl   out  0    cap_cmim w=14.1u l=14.1u
 
 * controls through 1 kohm, 200 ps edges

@@ -4,6 +4,12 @@ startup: supply ramps of 1 us and 100 us with reset held, 50 pF strip
 * -----------------------------------------------------------------------------
 .param cdet=50p ramp=1u
 .include cells/preamp.sp
+.option method=gear reltol=1e-4
+
+* While the 100 us bias filter still holds vbp at the supply, n1 has no
+* conducting path and the MOS models stop with a too-small timestep. A 1 Tohm
+* shunt on every node gives it one and moves no result.
+.option rshunt=1e12
 
 * channel and board
 * The ramp has no DC value, because the transient would start from it.
@@ -11,7 +17,7 @@ startup: supply ramps of 1 us and 100 us with reset held, 50 pF strip
 vdd   vdd  0    pwl(0 0 {ramp} {vdd})
 vfin  fin  0    {vdd}
 xdut  in   out  rstb bw0  bw1  rset vdd  0    preamp
-rset  rset 0    4.64k
+rset  rset 0    4.22k
 xcl   out  0    cap_cmim w=14.1u l=14.1u
 
 * controls through 1 kohm, all low

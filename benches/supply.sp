@@ -6,13 +6,14 @@ supply: charge gain at 1.08, 1.20 and 1.32 V, 12 fC into a 50 pF strip
 .param vstep={q*3000/10/cdet}
 .param vsupply={vdd}
 .include cells/preamp.sp
+.option method=gear reltol=1e-4
 
 * channel and board
 * The supply is set from the control block in absolute values, so every
 * level that follows it uses vsupply.
 vdd   vdd  0    {vsupply}
 xdut  in   out  rstb bw0  bw1  rset vdd  0    preamp
-rset  rset 0    4.64k
+rset  rset 0    4.22k
 xcl   out  0    cap_cmim w=14.1u l=14.1u
 
 * controls through 1 kohm, 200 ps edges

@@ -5,11 +5,12 @@ tran: charge gain and rise time, 12 fC into a 50 pF strip
 .param q=12f cdet=50p bw0=0 bw1=0
 .param vstep={q*3000/10/cdet}
 .include cells/preamp.sp
+.option method=gear reltol=1e-4
 
 * channel and board
 vdd   vdd  0    {vdd}
 xdut  in   out  rstb bw0  bw1  rset vdd  0    preamp
-rset  rset 0    4.64k
+rset  rset 0    4.22k
 xcl   out  0    cap_cmim w=14.1u l=14.1u
 
 * controls through 1 kohm, 200 ps edges

@@ -26,10 +26,10 @@ xm3   out  vbpc n2   vdd  sg13_lv_pmos w=200u l=0.3u ng=40
 xm4   n2   vbp  vdd  vdd  sg13_lv_pmos w=200u l=2u   ng=40
 
 * open-loop gain
-* The kit's rppd (low tempco) sets A0 near 500. The boosted cascodes alone
+* The kit's rppd (low tempco) sets A0 near 700. The boosted cascodes alone
 * give several thousand, which would put the charge gain above 2.4 mV/fC
 * when the MIM is at its low corner.
-xra   out  vss  vss  rppd w=1u l=230u
+xra   out  vss  vss  rppd w=1u l=200u
 
 * dominant pole
 xco   out  vss  cap_cmim w=10u l=10u

@@ -3,27 +3,106 @@
 * -----------------------------------------------------------------------------
 .subckt preamp_bias rset vbp vbpc vbnc vdd vss
 
-* beta multiplier
-xp1   nd   vbpr vdd  vdd  sg13_lv_pmos w=5u  l=2u  ng=1
-xp2   vbpr vbpr vdd  vdd  sg13_lv_pmos w=5u  l=2u  ng=1
-xn1   nd   nd   vss  vss  sg13_lv_nmos w=22.5u l=0.4u ng=3
-xn2   vbpr nd   rset vss  sg13_lv_nmos w=180u l=0.4u ng=24
+* -----------------------------------------------------------------------------
+* Beta multiplier
+* -----------------------------------------------------------------------------
 
-* cascode references
-xp4   vbpcr vbpcr vdd vdd sg13_lv_pmos w=1u  l=1u  ng=1
-xn4   vbpcr nd   vss  vss  sg13_lv_nmos w=22.5u l=0.4u ng=3
-xp5   vbnc vbpr vdd  vdd  sg13_lv_pmos w=5u  l=2u  ng=1
-xn5   vbnc vbnc vss  vss  sg13_lv_nmos w=2u  l=0.3u ng=1
+* PMOS mirror
+* unit, one 40th of xm4
+xp1   a1     vbpr   vdd    vdd  sg13_lv_pmos w=5u    l=2u   ng=1
+* one 40th of xm3, so the unit sits at the load's source-drain voltage
+xpc1  nd     vbpcr  a1     vdd  sg13_lv_pmos w=5u    l=0.3u ng=1
+* unit, diode-connected through its cascode
+xp2   a2     vbpr   vdd    vdd  sg13_lv_pmos w=5u    l=2u   ng=1
+* as xpc1
+xpc2  vbpr   vbpcr  a2     vdd  sg13_lv_pmos w=5u    l=0.3u ng=1
 
-* start-up
-xp6   sense vbpr vdd vdd  sg13_lv_pmos w=5u  l=2u  ng=1
-xn6   sense vdd  vss vss  sg13_lv_nmos w=0.15u l=10u ng=1
-xp7   nd   sense vdd vdd  sg13_lv_pmos w=1u  l=0.5u ng=1
+* NMOS pair
+* Without the cascodes the drain of xn2 follows the PMOS corner, and DIBL at
+* L = 0.4 um then moves the reference by +-10 %. They hold both drains about
+* 0.1 V above their sources.
+* cascode density sets x near 0.1 V
+xn3   nd     vbncr  x      vss  sg13_lv_nmos w=7u    l=0.3u ng=1
+* xm1 density at 16.25 uA and xm1 length
+xn1   x      nd     vss    vss  sg13_lv_nmos w=22.5u l=0.4u ng=3
+* 8 x xn3, so y sits UT ln(K) above x and xn2 sees the Vds of xn1
+xn4   vbpr   vbncr  y      vss  sg13_lv_nmos w=56u   l=0.3u ng=8
+* K = 8, bulk on the substrate
+xn2   y      nd     rset   vss  sg13_lv_nmos w=180u  l=0.4u ng=24
 
-* filters
-xrf1  vbpr vbp  vdd  rhigh w=0.5u l=100u
-xcf1  vbp  vdd  cap_cmim w=60u l=60u
-xrf2  vbpcr vbpc vdd rhigh w=0.5u l=100u
-xcf2  vbpc vdd  cap_cmim w=40u l=40u
+* -----------------------------------------------------------------------------
+* Cascode biases
+* -----------------------------------------------------------------------------
+
+* PMOS cascode
+* At 1.08 V and 60 C the gate of xm3 must sit within about 20 mV of vss to
+* leave 50 mV over Vdsat on xm4, so the sink pulls vbpcr that low in triode.
+* long narrow diode, lifts vbpcr to 30 mV at 1.32 V
+xpb   vbpcr  vbpcr  vdd    vdd  sg13_lv_pmos w=0.8u  l=4u   ng=1
+* wide, so vbpcr sits near 10 mV in the slow corner
+xnb   vbpcr  nd     vss    vss  sg13_lv_nmos w=20u   l=0.4u ng=2
+
+* NMOS cascode
+* This line also biases the reference cascodes xn3 and xn4.
+* quarter unit
+xp5   vbncr  vbpr   vdd    vdd  sg13_lv_pmos w=1.25u l=2u   ng=1
+* 11 times the density of xmac, which puts ga 0.13 to 0.19 V
+xn5   vbncr  vbncr  vss    vss  sg13_lv_nmos w=0.5u  l=0.3u ng=1
+
+* -----------------------------------------------------------------------------
+* Start-up
+* -----------------------------------------------------------------------------
+
+* current sense
+* The copy is cascoded like the reference, so it conducts only when the whole
+* PMOS path does. A state with vbpr low and the cascodes shut is also caught.
+* unit copy
+xp6   a6     vbpr   vdd    vdd  sg13_lv_pmos w=5u    l=2u   ng=1
+* cascode copy
+xp6c  sense  vbpcr  a6     vdd  sg13_lv_pmos w=5u    l=0.3u ng=1
+* 1 to 2 uA, far below the copy's 16 uA
+xn6   sense  vdd    vss    vss  sg13_lv_nmos w=0.15u l=20u  ng=1
+
+* inverter
+* long and narrow for low current, sense is within tens of mV of vdd once running
+xpi   senseb sense  vdd    vdd  sg13_lv_pmos w=0.5u  l=1u   ng=1
+xni   senseb sense  vss    vss  sg13_lv_nmos w=0.5u  l=1u   ng=1
+
+* kick
+* vbncr is fed from vbpr, and the pair cannot pull vbpr down while vbncr is
+* low, so both nd and vbncr are pushed. Once running, the gates sit at vss
+* with the sources 0.3 to 0.5 V up, so the followers are fully off.
+* small, a push of about 1 uA is enough
+xst1  vdd    senseb nd     vss  sg13_lv_nmos w=1u    l=1u   ng=1
+xst2  vdd    senseb vbncr  vss  sg13_lv_nmos w=1u    l=1u   ng=1
+
+* -----------------------------------------------------------------------------
+* Filters
+* -----------------------------------------------------------------------------
+
+* load gate
+* 2.67 Mohm and 38 pF give 102 us, a 1.56 kHz pole (1.94 kHz in the fast
+* corner). rppd holds the time constant within -20/+22 % over the corners,
+* which keeps power-up settling under 1 ms. Note that the gate current of
+* xm4 (about 2 nA) drops about 6 mV across the resistor, and rset was chosen
+* with it included.
+xrf1  vbpr   vbp    vdd    rppd  w=0.5u l=5200u
+xcf1a vbp    vdd    cap_cmim w=80u l=80u
+xcf1b vbp    vdd    cap_cmim w=80u l=80u
+xcf1c vbp    vdd    cap_cmim w=80u l=80u
+xcf1d vbp    vdd    cap_cmim w=80u l=80u
+
+* cascode gate
+* 8.8 Mohm and 12 pF, 120 us (1.76 kHz in the fast corner). Referenced to
+* vss, so vbpc starts near its final level at power-up.
+xrf2  vbpcr  vbpc   vss    rhigh w=0.5u l=2980u
+xcf2a vbpc   vss    cap_cmim w=64u l=64u
+xcf2b vbpc   vss    cap_cmim w=64u l=64u
+
+* aux cascode gate
+* 4.4 Mohm and 5 pF, 25 us. Unfiltered, this line adds about 200 e through the
+* boosted cascode.
+xrf3  vbncr  vbnc   vss    rhigh w=0.5u l=1480u
+xcf3  vbnc   vss    cap_cmim w=58u l=58u
 
 .ends preamp_bias
