@@ -54,8 +54,8 @@ not built yet and the case is on the pending list.
      - serious
      - vbp and vbpc pass through RC low-pass filters with the pole at or
        below 2 kHz.
-     - noise bench at every corner (covered); per-source noise in the
-       datasheet (later)
+     - noise bench at every corner, with the bias group printed as
+       enc_bias_e by tools/noise_sources.py (covered)
    * - R4
      - The ENC budget left out the 10 ohm of the injection divider and the
        input device's 1/f noise, which counts fully without a shaper.
@@ -68,8 +68,10 @@ not built yet and the case is on the pending list.
        breaks 2.4 mV/fC when the MIM is at its low corner.
      - minor
      - A0 is set by a low-tempco rppd resistor on Out (the boosted cascodes
-       alone give several thousand), and printed by the tran bench.
-     - tran bench at every corner, figure a0 (covered)
+       alone give several thousand), near 700 at typical, and printed by the
+       tran bench. The gain spans 1.90 to 2.25 mV/fC over the corners.
+     - tran bench at every corner, figure a0 (covered); ff with wcs
+       passives at 1.32 V and -20 C run once outside CI (A0 804)
    * - R6
      - The beta multiplier's current was taken as n*UT*ln(K)/Rset; with the
        degenerated device's bulk on the substrate it is closer to
@@ -103,6 +105,8 @@ not built yet and the case is on the pending list.
      - At slow, the load's 0.4 V overdrive, the cascode, the swing and the
        margin exceed 1.08 V above a 0.35 V baseline.
      - minor
-     - The baseline is lower than planned (0.29 V at slow) and the load runs
-       at about 0.33 V Vdsat; the margin is checked at every corner.
-     - linearity bench at slow and cold (covered)
+     - The baseline is lower than planned (0.30 V at slow), and the cascode
+       bias holds vbpc 10 to 31 mV above vss, which leaves the load 54 mV
+       over its Vdsat at slow with Out 0.1 V above the baseline.
+     - linearity bench at slow and cold (covered); load margin from a
+       scratch operating-point run at the four corners
