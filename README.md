@@ -97,4 +97,9 @@ project needs is `signoff`, which is installed on the design machine with
 ngspice and the IHP SG13G2 PDK. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed in `signoff/pending`. `.ci/run` installs the Python packages (pytest,
-numpy, matplotlib) and runs `make test` on a clean clone.
+numpy, matplotlib) and runs `make test` on a clean clone. That took 131 s on
+the 8-core design machine, of which the sign-off run took about 2 minutes.
+
+Every testbench uses a board resistor Rset of 4.22 kohm (E96) from rset to
+ground. It was chosen from the simulated input transconductance at typical
+(15.1 mS), and every bias current scales with its inverse.
