@@ -26,7 +26,8 @@ is several thousand, and a low-tempco rppd resistor on Out (xra) sets A0 near
 700 at typical. The resistor was first 230 squares, which put the fast-corner
 gain at 2.35 mV/fC, 2 % under its limit. At 200 squares the gain spans 1.91 to
 2.31 mV/fC over the four corners. The aux stage's noise enters through 1/(gm*ro) of the input
-device and was measured at about 255 e of ENC with 20 uA.
+device. A scratch closed-loop .noise run with ideal bias sources put it at
+about 255 e of ENC with 20 uA in the aux stage.
 
 2. Baseline below the planned range
 ===================================
@@ -64,7 +65,8 @@ as the specification states.
 5. Gate current noise of the input device
 =========================================
 
-The per-device noise of the first closed-loop run showed the input device's
+The per-device noise of the first scratch closed-loop run (ideal bias
+sources) showed the input device's
 gate current shot noise (the igig term of the PSP model) at about 520 e, a
 source the plan's noise table did not list. Its 1/f^2 spectrum at Out is set
 by the feedback capacitor and falls off well inside the band, so it depends on
