@@ -110,3 +110,13 @@ not built yet and the case is on the pending list.
        over its Vdsat at slow with Out 0.1 V above the baseline.
      - linearity bench at slow and cold (covered); load margin from a
        scratch operating-point run at the four corners
+
+3. Open review
+==============
+
+The built amplifier departs from the plan in two places: the NMOS cascode is
+regulated by a small aux stage, and a resistor on Out sets the open-loop gain
+(design notes 1 and 12). Block list and ports are unchanged. These changes
+have not yet been reviewed by readers outside the design, as the
+specification requires for architecture changes, so they carry no findings
+here yet.
