@@ -23,12 +23,13 @@ rdiv2 div  0    10
 cdet  div  in   {cdet}
 
 .control
-save out
+save out vdd#branch
 tran 0.5n 300n
 meas tran base avg v(out) from=100n to=300n
 let out_mv = base*1e3
 echo "out_mv = $&out_mv"
-let id_ua = @n.xdut.xcore.xamp.xm1.nsg13_lv_nmos[ids]*1e6
-echo "id_ua = $&id_ua"
+meas tran supply avg i(vdd) from=100n to=300n
+let supply_ua = -supply*1e6
+echo "supply_ua = $&supply_ua"
 .endc
 .end

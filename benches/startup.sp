@@ -44,19 +44,16 @@ alter vdd dc = $&final_supply
 op
 let live_out = v(out)
 let live_current = -i(vdd)
-let live_id = @n.xdut.xcore.xamp.xm1.nsg13_lv_nmos[ids]
 let live_out_mv = live_out*1e3
 let live_current_ma = live_current*1e3
-let live_id_ua = live_id*1e6
 echo "live_out_mv = $&live_out_mv"
 echo "live_current_ma = $&live_current_ma"
-echo "live_id_ua = $&live_id_ua"
 set live_out = "$&live_out"
 set live_current = "$&live_current"
 set live_ok = 1
 
-* The input device runs near 650 uA, and a dead reference leaves it near zero.
-if live_id < 100u
+* The channel draws 0.6 to 0.8 mA, and a dead reference leaves it near zero.
+if live_current < 100u
   echo "reason: the operating point at the final supply has no bias current"
   set live_ok = 0
 end
@@ -67,7 +64,10 @@ foreach ramp_us 1 100
   let rise = $ramp_us*1e-6
   alterparam ramp = $&rise
   reset
-  tran 1u {$span_us}u
+
+  * The step is held to 0.2 us, because a longer one jumps over the start-up
+  * kick and stalls at n1 in some mismatch samples at the cold corner.
+  tran 1u {$span_us}u 0 0.2u
 
   * final state against the live point
   let last = length(v(out)) - 1

@@ -1,6 +1,6 @@
 tran: charge gain and rise time, 12 fC into a 50 pF strip
 * -----------------------------------------------------------------------------
-* tran.sp  Charge gain, rise time and open-loop gain
+* tran.sp  Charge gain and rise time
 * -----------------------------------------------------------------------------
 .param q=12f cdet=50p bw0=0 bw1=0
 .param vstep={q*3000/10/cdet}
@@ -29,10 +29,6 @@ rdiv1 inj  div  2990
 rdiv2 div  0    10
 cdet  div  in   {cdet}
 
-* DC path for the open-loop operating point
-* 1 GH is open above 1 kHz and carries only the input device's gate current.
-lfb   out  in   1G
-
 .control
 save out in vdd qfc
 tran 0.1n 3.6u 1.9u
@@ -46,16 +42,5 @@ let rise_ns = (t90 - 3.00005u)*1e9
 echo "gain_mv_fc = $&gain_mv_fc"
 echo "rise_ns = $&rise_ns"
 
-* open-loop gain and input device at the released operating point
-let supply = v(vdd)[0]
-alter vrst dc = $&supply
-alter vinj ac = 1
-ac lin 1 10k 10k
-let a0 = mag(v(out)/v(in))
-echo "a0 = $&a0"
-let gm_ms = @n.xdut.xcore.xamp.xm1.nsg13_lv_nmos[gm]*1e3
-let id_ua = @n.xdut.xcore.xamp.xm1.nsg13_lv_nmos[ids]*1e6
-echo "gm_ms = $&gm_ms"
-echo "id_ua = $&id_ua"
 .endc
 .end

@@ -4,19 +4,26 @@
 .subckt preamp_amp in out vbp vbpc vbnc vdd vss
 
 * input device
-* Weak inversion at 650 uA (gm/Id near 23 /V, gm 15 mS). W*L of 360 um2 holds
-* its flicker noise near that of the 10 ohm divider, with the gate (about
-* 1 pF) small against the 50 pF strip.
-xm1   n1   in   vss  vss  sg13_lv_nmos w=900u l=0.4u ng=90
+* Minimum length on purpose. The halo implant raises the threshold at
+* L = 0.13 um, which lifts the baseline (the input device's Vgs) by about
+* 70 mV and leaves the NMOS stack room at fast process and 60 C. Weak
+* inversion at 640 uA (gm near 16.5 mS). W*L of 260 um2 keeps the flicker
+* noise under that of the 0.4 um device it replaces, with 0.25 pF of gate.
+xm1   n1   in   vss  vss  sg13_lv_nmos w=2000u l=0.13u ng=200
 
 * boosted NMOS cascode
-* The baseline is only the input device's Vgs (about 0.27 V at typical), which
-* leaves about 0.13 V for each of the lower two devices. A plain cascode then
-* gives an open-loop gain near 150, so the aux stage below regulates n1.
-xm2   out  g2   n1   vss  sg13_lv_nmos w=200u l=0.3u ng=20
-xma   ga   n1   vss  vss  sg13_lv_nmos w=400u l=0.4u ng=40
-xmac  g2   vbnc ga   vss  sg13_lv_nmos w=20u  l=0.3u ng=2
-xmia  g2   vbp  vdd  vdd  sg13_lv_pmos w=5u   l=2u   ng=1
+* Wide, so its saturation edge sits near 4 UT. The aux stage holds n1 at
+* about 4.5 UT at fast process and 60 C, where the baseline is lowest.
+xm2   out  g2   n1   vss  sg13_lv_nmos w=400u l=0.3u ng=40
+* 65 uA at 0.2 um puts n1 0.13 V (hot) to 0.32 V (cold) and keeps the aux
+* noise, which reaches Out through the input device's gds, near 600 e.
+xma   ga   n1   vss  vss  sg13_lv_nmos w=1600u l=0.2u ng=160
+xmac  g2   vbnc ga   vss  sg13_lv_nmos w=80u  l=0.3u ng=8
+* four units of the bias generator's 5/2 um PMOS
+xmia  g2   vbp  vdd  vdd  sg13_lv_pmos w=20u  l=2u   ng=4
+* Without it the aux loop, with its second pole at n1, oscillated at
+* typical while reset was held.
+xcc   g2   vss  cap_cmim w=18u l=18u
 
 * PMOS cascode and load
 * The load is 40 copies of the bias generator's unit (5/2 um), so it mirrors
@@ -26,15 +33,14 @@ xm3   out  vbpc n2   vdd  sg13_lv_pmos w=200u l=0.3u ng=40
 xm4   n2   vbp  vdd  vdd  sg13_lv_pmos w=200u l=2u   ng=40
 
 * open-loop gain
-* The kit's rppd (low tempco) sets A0 near 700. The boosted cascodes alone
+* The kit's rppd (low tempco) sets A0 near 750. The boosted cascodes alone
 * give several thousand, which would put the charge gain above 2.4 mV/fC
 * when the MIM is at its low corner.
 xra   out  vss  vss  rppd w=1u l=200u
 
 * dominant pole
-* Out's capacitance is mostly device drains, so xm2 is kept narrow. At ff,
-* 60 C and 1.08 V the input device is near triode and the settling tail grows
-* with every femtofarad here.
-xco   out  vss  cap_cmim w=16u l=16u
+* Sets Co for the noise. The rise time is 33 ns at typical and 36 ns at
+* fast process and 60 C, which leaves room for the drawn core's wiring.
+xco   out  vss  cap_cmim w=20u l=20u
 
 .ends preamp_amp

@@ -19,16 +19,16 @@ xpc2  vbpr   vbpcr  a2     vdd  sg13_lv_pmos w=5u    l=0.3u ng=1
 
 * NMOS pair
 * Without the cascodes the drain of xn2 follows the PMOS corner, and DIBL at
-* L = 0.4 um then moves the reference by +-10 %. They hold both drains about
+* short length then moves the reference by +-10 %. They hold both drains about
 * 0.1 V above their sources.
 * cascode density sets x near 0.1 V
 xn3   nd     vbncr  x      vss  sg13_lv_nmos w=7u    l=0.3u ng=1
 * xm1 density at 16.25 uA and xm1 length
-xn1   x      nd     vss    vss  sg13_lv_nmos w=22.5u l=0.4u ng=3
+xn1   x      nd     vss    vss  sg13_lv_nmos w=50u   l=0.13u ng=5
 * 8 x xn3, so y sits UT ln(K) above x and xn2 sees the Vds of xn1
 xn4   vbpr   vbncr  y      vss  sg13_lv_nmos w=56u   l=0.3u ng=8
 * K = 8, bulk on the substrate
-xn2   y      nd     rset   vss  sg13_lv_nmos w=180u  l=0.4u ng=24
+xn2   y      nd     rset   vss  sg13_lv_nmos w=400u  l=0.13u ng=40
 
 * -----------------------------------------------------------------------------
 * Cascode biases
