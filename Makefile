@@ -13,7 +13,7 @@ BW               ?= 00
 bw1 := $(shell echo $(BW) | cut -c1)
 bw0 := $(shell echo $(BW) | cut -c2)
 
-.PHONY: tran noise test signoff layout extract model datasheet clean
+.PHONY: tran noise margins test signoff layout extract model datasheet clean
 
 # ---- simulation -------------------------------------------------------------
 tran:
@@ -22,6 +22,10 @@ tran:
 
 noise:
 	signoff sim $(CONFIG) noise --corner $(CORNER)
+
+# device probes exist on the schematic only
+margins:
+	signoff sim $(CONFIG) openloop --corner $(CORNER) --at probe=1 --schematic
 
 # ---- checks -----------------------------------------------------------------
 test:
@@ -33,8 +37,18 @@ test:
 signoff:
 	signoff run $(CONFIG)
 
+# ---- layout -----------------------------------------------------------------
+layout:
+	rm -f build/layout/preamp_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	    layout/preamp_core.tcl </dev/null
+	test -s build/layout/preamp_core.gds
+
+extract: layout
+	signoff extract signoff/core.toml preamp_core
+
 # ---- views not yet built ----------------------------------------------------
-layout extract model datasheet:
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

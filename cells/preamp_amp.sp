@@ -12,12 +12,12 @@
 xm1   n1   in   vss  vss  sg13_lv_nmos w=2000u l=0.13u ng=200
 
 * boosted NMOS cascode
-* Wide, so its saturation edge sits near 4 UT. The aux stage holds n1 at
-* about 4.5 UT at fast process and 60 C, where the baseline is lowest.
+* Wide, so its saturation edge sits near 4 UT.
 xm2   out  g2   n1   vss  sg13_lv_nmos w=400u l=0.3u ng=40
-* 65 uA at 0.2 um puts n1 0.13 V (hot) to 0.32 V (cold) and keeps the aux
-* noise, which reaches Out through the input device's gds, near 600 e.
-xma   ga   n1   vss  vss  sg13_lv_nmos w=1600u l=0.2u ng=160
+* 65 uA at 0.2 um puts n1 near 0.16 V at fast process and 60 C. Twice this
+* width lowered the aux noise, but its gate put a pole at n1 that left the
+* loop with reset held and a 10 pF strip only 22 degrees of phase margin.
+xma   ga   n1   vss  vss  sg13_lv_nmos w=800u  l=0.2u ng=80
 xmac  g2   vbnc ga   vss  sg13_lv_nmos w=80u  l=0.3u ng=8
 * four units of the bias generator's 5/2 um PMOS
 xmia  g2   vbp  vdd  vdd  sg13_lv_pmos w=20u  l=2u   ng=4
@@ -33,10 +33,11 @@ xm3   out  vbpc n2   vdd  sg13_lv_pmos w=200u l=0.3u ng=40
 xm4   n2   vbp  vdd  vdd  sg13_lv_pmos w=200u l=2u   ng=40
 
 * open-loop gain
-* The kit's rppd (low tempco) sets A0 near 750. The boosted cascodes alone
+* The kit's rppd (low tempco) sets A0 near 700. The boosted cascodes alone
 * give several thousand, which would put the charge gain above 2.4 mV/fC
-* when the MIM is at its low corner.
-xra   out  vss  vss  rppd w=1u l=200u
+* when the MIM is at its low corner. At 200 squares the gain reached
+* 2.37 mV/fC at ff, 1.32 V, -20 C with wcs resistors and bcs MIMs.
+xra   out  vss  vss  rppd w=1u l=180u
 
 * dominant pole
 * Sets Co for the noise. The rise time is 33 ns at typical and 36 ns at

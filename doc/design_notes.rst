@@ -36,7 +36,8 @@ The plan expected a baseline of 0.35 to 0.5 V. The simulated baseline is
 0.25 V (fast), 0.27 V (typical), 0.29 V (slow) and 0.34 V (cold), from the
 channel bench. The low end is set by the same low threshold as note 1. It
 leaves more headroom above Out, so the PMOS load can run at 0.33 V Vdsat with
-a low noise share.
+a low noise share. Since the input device moved to minimum length (note 14)
+the baseline spans 0.28 V (hot) to 0.43 V (cold).
 
 3. Beta multiplier out of weak inversion
 ========================================
@@ -158,18 +159,241 @@ from 1805 e to 1846 e at slow. The other crossings passed before the change:
 ff at 1.32 V and -20 C with wcs passives (A0 923, 2.06 mV/fC) and ss at
 1.08 V and 60 C with bcs passives (2.11 mV/fC).
 
-13. Solver sensitivity at fast process, hot, low supply
-=======================================================
+13. Coil across Cf in the transient
+===================================
 
-The ff, 60 C, 1.08 V crossing was briefly a row of its own. With abstol
-raised to 1e-11 (tried to cure a timestep failure with typical passives at
-that crossing) the same deck gave 49.3 ns instead of 40.3 ns, and with reltol
-1e-5 it stopped with "timestep too small" at n1. The waveforms show no
-ringing on n1, g2 or ga. Out drifts by about 1 mV over 0.4 us after the step,
-up with one tolerance and down with the other, and the released baseline
-moves by 5 mV with the time step. The floating In node therefore carries a
-solver charge error there, and the 90 % crossing sits on a slow tail where
-1 mV of final level moves it by about 15 ns. The case is listed on the
-pending list instead of gating CI, and every testbench keeps Gear with reltol
-1e-4 and the default abstol, at which the four corners of the locked limits
-gave the same figures in every run.
+The ff, 60 C, 1.08 V crossing gave 40.3 ns with the default abstol, 49.3 ns
+with abstol 1e-11, and stopped with "timestep too small" at n1 with reltol
+1e-5 or with typical passives. It was first read as solver sensitivity of the
+floating In node and listed instead of gated.
+
+Cause: the tran testbench carried the 1 GH coil from Out to In that the noise
+testbench needs as its DC path with reset open. In a transient the coil is a
+DC path across Cf, so the released channel is no longer a pure integrator and
+the step settles on a slow tail that the tolerances move. Without the coil the
+same deck ran at every tolerance, and at the locked corners the gain moved by
+1 to 2 % and the rise time by 1 to 2 ns.
+
+Fix: no transient carries a DC path across Cf. The noise testbench runs no
+transient at all. It takes the baseline from an .op with reset held and the
+gain that divides the noise from an AC run at the same open-loop operating
+point, read at 100 kHz and checked flat within 2 % from 10 kHz to 1 MHz (0.4
+to 0.5 % over the five corners, runs of this revision). The open-loop gain
+moved to its own AC-only testbench (openloop), which keeps the coil.
+
+14. NMOS stack out of saturation at fast process and 60 C
+=========================================================
+
+With the hot corner (ff, 1.08 V, 60 C, bcs passives) in the locked limits,
+the schematic gave a rise time of 42.6 ns (limit 45 ns) and an ENC of 2087 e
+(limit 2200 e). An operating point there put the baseline at 0.209 V and n1
+at 0.087 V, so the input device had 87 mV against a PSP saturation voltage
+of 134 mV and the cascode 122 mV against 154 mV. The aux stage's noise (xma
+and xmia, about 1250 e together) reached Out through the input device's
+output conductance and outweighed the load.
+
+Cause: the baseline is the input device's Vgs, and at 0.4 um the thin-oxide
+NMOS in weak inversion gives only about 0.2 V at fast process and 60 C. Two
+devices in weak inversion need about 4 UT each, 0.23 V at 60 C, before any
+margin.
+
+Fix, in three steps (scratch variants run with signoff sim at hot and
+typical):
+
+* The input device is 2000 um by 0.13 um. At minimum length the halo implant
+  raises the threshold, so the baseline rises to 0.277 V at hot and 0.350 V
+  at typical with a slightly higher gm/Id. W*L falls from 360 to 260 um2, yet
+  the input device's flicker share at hot fell from 627 e to about 460 e,
+  with its gate capacitance down from 1.0 pF to 0.25 pF. The plan's budget
+  asked for L of at least 0.4 um to hold the flicker noise, and the .noise
+  runs show that the short device meets that aim. The reference devices of
+  the bias generator follow as 1/40 and 8/40 replicas.
+* The aux stage runs at four units (about 65 uA) with xma 1600 um by 0.2 um.
+  Its higher gm lowers its noise, and its faster loop removes the extra
+  capacitance that the boosted cascode showed on Out at hot. The rise time
+  at hot fell from 42.6 to 26.4 ns and ENC from 2087 to 1910 e.
+* The cascode is 400 um by 0.3 um, which lowers its saturation voltage, and
+  the Out MIM grew from 16 to 20 um square to trade the spare speed for
+  noise.
+
+Result on the schematic (signoff sim, one run a corner): rise time 30.9 to
+35.6 ns, ENC 1403 to 1707 e, both worst at hot. The operating point at hot
+gives n1 at 130 mV (4.5 UT) and the cascode 147 mV, so xm1 sits 11 mV below
+PSP's saturation voltage and xm2 6 mV above it. The aim of 20 mV over the
+cascode's saturation voltage was not reached, because the two saturation
+voltages (141 and 140 mV) already add up to the baseline. The open-loop
+response at hot departs from a single pole by at most 0.39 % below 10 MHz
+(openloop testbench, shelf_pct), so no shelf is left. A 1500 um input device
+would lift the baseline by about 10 mV more at the cost of flicker noise, and
+was not tried.
+
+15. Aux loop oscillation with reset held
+========================================
+
+With the aux stage at four units and the cascode at 0.13 um, the tran
+testbench at typical measured a baseline 47 mV below the operating point, and
+Out rang by tens of millivolts while reset was held.
+
+Cause: the aux loop's unity-gain frequency (gm of xma over the capacitance at
+g2) rose above its second pole, at n1, where the drains of the wide input
+device sit.
+
+Fix: an 18 um square MIM (xcc) from g2 to vss sets the aux loop's dominant
+pole. No ringing was seen at any of the five corners with it, and the 10 pF
+stability testbench gives no overshoot.
+
+16. Start-up stalls in mismatch samples at cold
+===============================================
+
+The startup testbench with 30 mismatch samples at the cold corner stopped
+with "timestep too small" at n1 in 6 samples, about 52 us into the 100 us
+ramp, where the start-up kick turns the bias on.
+
+Cause: while the bias filter still holds vbp at the supply, n1 is held only
+by junction leakage, and a long time step jumped over the kick. A 10 Gohm
+shunt on every node and a 10 pA abstol each cured some samples and not all,
+and a 1 Gohm shunt moved the live point itself. A waveform of a failing
+sample with a 0.1 us step showed no ringing, only a quiet n1 near 1 mV.
+
+Fix: the testbench limits the time step to 0.2 us. All 30 samples at cold
+then start, ready within 690 to 695 us. The 1 Tohm shunt stays.
+
+17. Crossings outside the locked corners
+========================================
+
+Every testbench was run once on the schematic of this revision at twelve
+crossings of process, passives, supply and temperature, outside CI (signoff
+sim with a scratch configuration that adds these corners, one run each, no
+mismatch). All 98 runs finished without a solver failure, and every corner
+meets every locked row and the release pedestal row. The table gives the
+figures nearest their limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 7 7 9 9 9 9 8
+
+   * - Crossing (process, supply, temperature, passives)
+     - Gain mV/fC
+     - Rise ns
+     - ENC e
+     - Linearity %
+     - Recovery ns
+     - Pedestal mV
+     - Start-up us
+     - BW=11 rise ns
+   * - sf, 1.08 V, 60 C, bcs
+     - 2.22
+     - 33.3
+     - 1646
+     - 1.71
+     - 35
+     - 0.48
+     - 467
+     - 37.8
+   * - sf, 1.32 V, -20 C, bcs
+     - 2.30
+     - 31.8
+     - 1409
+     - 0.54
+     - 14
+     - 0.71
+     - 465
+     - 36.2
+   * - sf, 1.20 V, 27 C, bcs
+     - 2.28
+     - 32.8
+     - 1543
+     - 0.79
+     - 17
+     - 0.60
+     - 465
+     - 37.3
+   * - fs, 1.08 V, 60 C, wcs
+     - 1.95
+     - 33.2
+     - 1677
+     - 0.38
+     - 18
+     - 0.64
+     - 684
+     - 37.9
+   * - fs, 1.32 V, -20 C, wcs
+     - 2.00
+     - 31.6
+     - 1421
+     - 0.07
+     - 12
+     - 0.85
+     - 678
+     - 36.3
+   * - ss, 1.08 V, 60 C, bcs
+     - 2.21
+     - 31.8
+     - 1634
+     - 1.56
+     - 43
+     - 0.44
+     - 488
+     - 36.1
+   * - ss, 1.08 V, -20 C, bcs
+     - 2.26
+     - 31.1
+     - 1407
+     - 1.03
+     - 46
+     - 0.39
+     - 491
+     - 35.5
+   * - ss, 1.32 V, 60 C, wcs
+     - 1.99
+     - 31.8
+     - 1619
+     - 0.17
+     - 15
+     - 0.65
+     - 685
+     - 36.5
+   * - ff, 1.32 V, -20 C, wcs
+     - 2.00
+     - 32.5
+     - 1430
+     - 0.10
+     - 11
+     - 0.92
+     - 646
+     - 37.4
+   * - ff, 1.08 V, 60 C, wcs
+     - 1.96
+     - 35.6
+     - 1710
+     - 0.32
+     - 16
+     - 0.75
+     - 639
+     - 40.6
+   * - ff, 1.08 V, 60 C, typical
+     - 2.10
+     - 35.7
+     - 1706
+     - 0.41
+     - 16
+     - 0.80
+     - 543
+     - 40.5
+   * - ff, 1.32 V, 60 C, bcs
+     - 2.29
+     - 35.4
+     - 1697
+     - 0.11
+     - 10
+     - 1.19
+     - 448
+     - 40.0
+
+The stability testbench gave no overshoot at any crossing. The two cases that
+stopped before the coil left the transient (ff, 1.08 V, 60 C with typical
+passives, and sf with bcs passives) now run. Linearity is largest with the
+slow NMOS and the small MIM at 60 C (1.71 %), where the 40 fC step is
+compressed. The raw linearity, before the leakage ramp on In is removed,
+reaches 2.6 % at fast process and 60 C. At ss and sf with bcs passives the
+operating point was found by source stepping after gmin stepping failed.

@@ -111,12 +111,69 @@ not built yet and the case is on the pending list.
      - linearity bench at slow and cold (covered); load margin from a
        scratch operating-point run at the four corners
 
-3. Open review
-==============
+3. Review of the built amplifier
+================================
 
-The built amplifier departs from the plan in two places: the NMOS cascode is
-regulated by a small aux stage, and a resistor on Out sets the open-loop gain
-(design notes 1 and 12). Block list and ports are unchanged. These changes
-have not yet been reviewed by readers outside the design, as the
-specification requires for architecture changes, so they carry no findings
-here yet.
+The first built amplifier departed from the plan in the input amplifier (an
+aux stage regulates the NMOS cascode, and a resistor on Out sets the open-loop
+gain). One reader outside the design worked its cases by hand and ran some on
+the schematic. The findings and what now covers them are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - At ff, 1.08 V, 60 C the baseline fell to 0.21 V and n1 to 88 mV, so
+       the input device and the cascode both sat below their saturation
+       voltage. The boosted cascode then added capacitance on Out with a
+       slow tail, and the rise time reached 42.6 ns against 45 ns.
+     - serious
+     - The locked limits gained the hot corner. The input device moved to
+       0.13 um, which lifts the baseline to 0.28 V there, and the aux stage
+       runs at four units with a compensation MIM (design notes 14 and 15).
+       The cascode's saturation margin at hot is 6 mV, short of the 20 mV
+       aimed at, and is listed in the design notes.
+     - rise_time and every row at the hot corner in CI; openloop testbench
+       (shelf_pct at every corner); make margins CORNER=hot for the device
+       margins on the schematic
+   * - A2
+     - The 1 GH coil that gives the noise testbench its DC path was also in
+       the transient, where it stalled the solver at two crossings and moved
+       the gain and rise time at the locked corners.
+     - serious
+     - No transient carries a DC path across Cf. The noise testbench takes
+       its gain from an AC run at the same operating point and runs no
+       transient. The open-loop gain moved to the openloop testbench.
+     - tran and noise testbenches at every corner; the crossing table in the
+       design notes
+   * - A3
+     - At hot the load group gave 1510 e against the input device's 1323 e,
+       for 2087 e in all (5 % margin). At typical ENC was 1728 e against the
+       1800 e stretch limit.
+     - serious
+     - Most of that group was the aux stage, whose noise reaches Out through
+       the input device's output conductance. The saturated input device
+       and the stronger aux stage bring the group under the input device at
+       every corner.
+     - enc and enc_typ at every corner, with the groups printed by
+       tools/noise_sources.py
+   * - A4
+     - The crossings outside the locked corners were run only in part, and
+       two of them stopped.
+     - minor
+     - Each testbench was run once at twelve crossings.
+     - the crossing table in the design notes
+   * - A5
+     - The startup, noise, tran and baseline testbenches read devices by
+       schematic instance name, which the extracted netlist renumbers.
+     - minor
+     - Every testbench judges its live point by node voltages and the supply
+       current. Device probes remain only behind the probe switch of the
+       openloop testbench, which make margins sets on the schematic.
+     - every testbench on the extracted core in CI
