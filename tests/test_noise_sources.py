@@ -213,6 +213,36 @@ def test_missing_required_group_fails(tmp_path):
     assert "switch" in result.stderr
 
 
+def test_extracted_core_reports_one_core_group(tmp_path):
+    # The extracted core is flat: x1/n becomes x1_n and devices are numbered.
+    dump = variant(tmp_path, edits=[
+        ("n.xdut.xcore.xamp.xm1.", "n.xdut.xcore.x17."),
+        ("n.xdut.xcore.xamp.xm4.", "n.xdut.xcore.x205."),
+        ("n.xdut.xcore.xamp.xra.", "n.xdut.xcore.x3."),
+    ])
+    values = figures(run(dump))
+    core = math.hypot(KNOWN_RMS["input"], KNOWN_RMS["load"])
+    assert_shares(values, {"core": core, "switch": KNOWN_RMS["switch"], "bias": KNOWN_RMS["bias"],
+                           "divider": KNOWN_RMS["divider"]})
+    assert "enc_input_e" not in values and "enc_load_e" not in values
+
+
+def test_amplifier_needs_input_and_load_or_core(tmp_path):
+    dump = variant(tmp_path, edits=[
+        ("n.xdut.xcore.xamp.xm4.", "n.xdut.xcore.xamp_xm4."),
+        ("n.xdut.xcore.xamp.xra.", "n.xdut.xcore.xamp_xra."),
+    ])
+    values = figures(run(dump))
+    assert "enc_core_e" in values
+    dump = variant(tmp_path, name="no_amplifier.txt", edits=[
+        ("n.xdut.xcore.xamp.xm4.", "n.xdut.xbias.xm4."),
+        ("n.xdut.xcore.xamp.xra.", "n.xdut.xbias.xra."),
+    ])
+    result = run(dump)
+    assert_fails(result)
+    assert "amplifier" in result.stderr
+
+
 # ---------------------------------------------------------------
 # Failures on the command line
 # ---------------------------------------------------------------

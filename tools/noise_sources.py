@@ -28,8 +28,11 @@ GROUPS = [
     ("divider", "rdiv2"),
     ("core",    "xdut.xcore"),
 ]
-REQUIRED = ("input", "load", "switch", "bias", "divider")
-ORDER = REQUIRED + ("core", "other")
+REQUIRED = ("switch", "bias", "divider")
+# The schematic core splits into input and load; the extracted core is flat,
+# so its devices all land in core.
+AMPLIFIER = (("input", "load"), ("core",))
+ORDER = ("input", "load") + REQUIRED + ("core", "other")
 
 
 # ---------------------------------------------------------------
@@ -99,6 +102,8 @@ def group_powers(entries):
     missing = [group for group in REQUIRED if group not in powers]
     if missing:
         raise ValueError(f"no noise entries for group {', '.join(missing)}")
+    if not any(all(group in powers for group in groups) for groups in AMPLIFIER):
+        raise ValueError("no noise entries for the amplifier: need input and load, or core")
 
     parts = sum(powers.values())
     total = totals[0] ** 2
