@@ -28,7 +28,7 @@ margins:
 	signoff sim $(CONFIG) openloop --corner $(CORNER) --at probe=1 --schematic
 
 # ---- checks -----------------------------------------------------------------
-test:
+test: extract
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	    signoff run $$config || status=1; \
@@ -44,8 +44,13 @@ layout:
 	    layout/preamp_core.tcl </dev/null
 	test -s build/layout/preamp_core.gds
 
+# Magic's netlist is taken with the reduced one switched off. Identical
+# fingers then become one instance with m and floating resistor bodies join
+# their neighbour, so every testbench runs at schematic speed.
 extract: layout
-	signoff extract signoff/core.toml preamp_core
+	signoff extract signoff/core.toml preamp_core -D reduced=""
+	$(PYTHON) tools/reduce_extraction.py build/extracted/preamp_core.spice \
+	    build/extracted/preamp_core_reduced.spice
 
 # ---- views not yet built ----------------------------------------------------
 model datasheet:

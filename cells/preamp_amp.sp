@@ -14,10 +14,11 @@ xm1   n1   in   vss  vss  sg13_lv_nmos w=2000u l=0.13u ng=200
 * boosted NMOS cascode
 * Wide, so its saturation edge sits near 4 UT.
 xm2   out  g2   n1   vss  sg13_lv_nmos w=400u l=0.3u ng=40
-* 65 uA at 0.2 um puts n1 near 0.16 V at fast process and 60 C. Twice this
-* width lowered the aux noise, but its gate put a pole at n1 that left the
-* loop with reset held and a 10 pF strip only 22 degrees of phase margin.
-xma   ga   n1   vss  vss  sg13_lv_nmos w=800u  l=0.2u ng=80
+* 65 uA at 0.2 um puts n1 near 0.17 V at fast process and 60 C. A wider
+* device lowers the aux noise, but its gate adds to the pole at n1, and at
+* 1600 um the loop with reset held and a 10 pF strip had 22 degrees of phase
+* margin.
+xma   ga   n1   vss  vss  sg13_lv_nmos w=600u  l=0.2u ng=60
 xmac  g2   vbnc ga   vss  sg13_lv_nmos w=80u  l=0.3u ng=8
 * four units of the bias generator's 5/2 um PMOS
 xmia  g2   vbp  vdd  vdd  sg13_lv_pmos w=20u  l=2u   ng=4
