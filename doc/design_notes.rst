@@ -397,3 +397,46 @@ slow NMOS and the small MIM at 60 C (1.71 %), where the 40 fC step is
 compressed. The raw linearity, before the leakage ramp on In is removed,
 reaches 2.6 % at fast process and 60 C. At ss and sf with bcs passives the
 operating point was found by source stepping after gmin stepping failed.
+
+18. Ringing with reset held and a small strip
+=============================================
+
+With reset held the loop closes through the switch with unity feedback, and
+a 10 pF strip gives it its highest crossover (about 130 MHz at fast). With
+xma at 1600 um and the reset NMOS at 1 um a charge step during reset rang
+with each swing 0.66 of the last, and the phase margin was 22 degrees. The
+10 pF stability testbench did not see it, because it releases reset first.
+
+Cause: the gates of xma and the drains of the input device put a pole at n1
+close to the crossover, and the switch resistance with the strip adds a
+second pole in the loop.
+
+Fix: xma is 600 um and the reset NMOS 0.7 um. The held testbench measures
+the swing back after the first swing. On the drawn core it gave 44 % at fast
+with 800 um and 1 um, and gives 35 % now (schematic of the first sizes:
+66 %). A 0.5 um switch gave 35 % as well but slowed reset recovery at cold
+to 83 ns, against 67 ns now. xma at 600 um raises n1 and leaves the cascode
+below its saturation voltage at hot (note 14), and the rise time at hot grew
+by 0.7 ns.
+
+19. Extracted core too slow to simulate
+=======================================
+
+The extracted core holds every finger as a device of its own (about 420),
+and Magic leaves each rppd segment's body as a floating node held by
+1e15 ohm. The core testbench took 3 to 4 minutes a corner with KLU and had
+not passed 0.5 us after 10 minutes with the default solver, which .noise
+needs. The whole channel on this netlist would not fit the CI time.
+
+Cause and fix: tools/reduce_extraction.py writes the netlist that the
+testbenches simulate. Identical fingers in parallel become one instance with
+m, and each floating body joins the net it couples to most strongly (the
+substrate, with about 6.4 fF against 0.1 to 1.1 fF to the others). A first
+version summed the fingers into one wider device with ng. PSP then counts the
+junction edges differently, and the input device's drain capacitance fell
+from 1378 to 980 fF, which made the rise time at typical 30.7 ns instead of
+34.4 ns. With m the core testbench gives 34.40 ns, as the flat netlist does,
+in 20 s instead of 187 s. Tying the bodies alone also left the rise time
+unchanged (34.40 ns). The kit scales each instance's mismatch with m*w*l, so
+mismatch samples keep the right spread. signoff checks that the reduced
+netlist matches the schematic and keeps Magic's capacitance.

@@ -16,9 +16,10 @@ was eased.
 ===========
 
 The table lists each finding with its failing case, its severity, the fix and
-the run that covers it. "Covered" means the named run exists and was run on the
-schematic at the four corners of the locked limits; "later" means the part is
-not built yet and the case is on the pending list.
+the run that covers it. "Covered" means the named run exists and runs in CI at
+the five corners of the locked limits, with the core extracted from its
+layout. "Later" means the part is not built yet and the case is on the
+pending list.
 
 .. list-table::
    :header-rows: 1
@@ -60,18 +61,18 @@ not built yet and the case is on the pending list.
      - The ENC budget left out the 10 ohm of the injection divider and the
        input device's 1/f noise, which counts fully without a shaper.
      - serious
-     - Noise shares per source; input device W*L 360 um2 at L 0.4 um; gm
-       near 15 mS.
+     - Noise shares per source and gm near 15 mS. The input device was first
+       900 um by 0.4 um and is now 2000 um by 0.13 um (design note 14), whose
+       flicker share the noise testbench shows to be lower.
      - noise bench at every corner (covered)
    * - R5
      - With a PTAT bias A0 rises at the cold fast corner; above about 930 it
        breaks 2.4 mV/fC when the MIM is at its low corner.
      - minor
      - A0 is set by a low-tempco rppd resistor on Out (the boosted cascodes
-       alone give several thousand), near 700 at typical, and printed by the
-       tran bench. The gain spans 1.90 to 2.25 mV/fC over the corners.
-     - tran bench at every corner, figure a0 (covered); ff with wcs
-       passives at 1.32 V and -20 C run once outside CI (A0 804)
+       alone give several thousand), near 700 at typical.
+     - charge_gain at every corner (covered); A0 from the openloop
+       testbench; the crossing table in the design notes
    * - R6
      - The beta multiplier's current was taken as n*UT*ln(K)/Rset; with the
        degenerated device's bulk on the substrate it is closer to
@@ -177,3 +178,69 @@ the schematic. The findings and what now covers them are listed below.
        current. Device probes remain only behind the probe switch of the
        openloop testbench, which make margins sets on the schematic.
      - every testbench on the extracted core in CI
+
+4. Review of the revised amplifier
+==================================
+
+The fixes of section 3 changed the sizes of the input amplifier (input device
+at 0.13 um, aux stage at four units with its compensation MIM, wider
+cascode). One reader outside the design attacked the revision with loop-gain
+probes and transients on the schematic. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - With reset held and a 10 pF strip the loop has unity feedback through
+       the switch. A Tian probe gave 15 degrees of phase margin in the aux
+       loop and 22 degrees in the main loop at the fast corner, and a charge
+       step during reset rang at 137 MHz, each swing 0.66 of the last. No
+       testbench held reset with a small strip.
+     - serious
+     - The aux sense device xma went from 1600 to 600 um, which lowers the
+       capacitance at n1, and the reset NMOS from 1 to 0.7 um. On the drawn
+       core the swing back is now 35 % of the first swing at fast (44 % with
+       800 um and 1 um), and reset recovery at cold is 67 ns. A 0.5 um switch
+       rang less but recovered in 83 ns.
+     - own row reset_ringing (held testbench, at most 45 %) at every corner
+   * - B2
+     - At ff, 1.32 V, -20 C with wcs resistors and bcs MIMs the gain was
+       2.37 mV/fC, and 12 mismatch samples spread it to within 0.01 of
+       2.4 mV/fC. The locked fast corner pairs bcs resistors with bcs MIMs, so
+       it does not show the case.
+     - minor
+     - The A0 resistor went from 200 to 180 squares, which gives 2.33 mV/fC
+       at that split and 1.90 mV/fC at slow on the schematic.
+     - charge_gain at every corner; the split itself was run once outside CI
+   * - B3
+     - The plan allows 500 e for the load and cascodes. The noise testbench
+       gives 844 e for that group at typical and 946 e at hot, of which the
+       aux stage is about 590 and 750 e.
+     - minor
+     - None in the circuit. The plan's table has no line for the aux stage,
+       which it did not contain. ENC meets every corner with at least 25 %
+       margin, and the load group stays under the input device's share.
+     - enc at every corner; the groups of tools/noise_sources.py on the
+       schematic (the extracted core is one group)
+   * - B4
+     - The plan's headroom line assumes 150 mV of linear swing. At cold the
+       gain falls 3.3 % at 80 fC (Out 152 mV above the baseline) and 5.4 % at
+       100 fC, and at hot 5.2 % at 100 fC.
+     - minor
+     - None yet. The linearity row (2 to 40 fC) is met with a wide margin.
+       The model will take both clip levels and the knee from a DC transfer
+       of the core, and the datasheet will state the range.
+     - later (model and datasheet, listed)
+
+The same reader checked and found sound: linearity from 2 to 40 fC at cold
+and hot, the 10 pF overshoot with reset open (none at any corner, 86 degrees
+of main-loop margin), the aux loop with reset open (47 to 57 degrees), the
+rise time at hot against solver tolerances (within 0.01 ns), gm against Rset
+(within 1 % of the ideal scaling for 3.8 and 4.64 kohm), and start-up with
+reset held.
