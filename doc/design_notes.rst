@@ -216,16 +216,19 @@ typical):
   the Out MIM grew from 16 to 20 um square to trade the spare speed for
   noise.
 
-Result on the schematic (signoff sim, one run a corner): rise time 30.9 to
-35.6 ns, ENC 1403 to 1707 e, both worst at hot. The operating point at hot
-gives n1 at 130 mV (4.5 UT) and the cascode 147 mV, so xm1 sits 11 mV below
-PSP's saturation voltage and xm2 6 mV above it. The aim of 20 mV over the
-cascode's saturation voltage was not reached, because the two saturation
-voltages (141 and 140 mV) already add up to the baseline. The open-loop
-response at hot departs from a single pole by at most 0.39 % below 10 MHz
-(openloop testbench, shelf_pct), so no shelf is left. A 1500 um input device
-would lift the baseline by about 10 mV more at the cost of flicker noise, and
-was not tried.
+Result on the schematic (signoff sim, one run a corner, with xma at
+1600 um): rise time 30.9 to 35.6 ns and ENC 1403 to 1707 e, both worst at
+hot. xma was later narrowed to 600 um for the loop with reset held (note 18),
+which raised n1. make margins on the schematic of this revision gives, at hot
+and typical, n1 at 168 and 252 mV (xm1 27 and 126 mV above PSP's saturation
+voltage) and the cascode at 105 and 95 mV (37 and 33 mV below it). The aim of
+20 mV over the cascode's saturation voltage is therefore not met, because the
+two saturation voltages (about 140 mV each) add up to more than the 0.27 V
+baseline at hot. The aux loop holds the gain regardless: the open-loop
+response departs from a single pole by at most 0.43 % below 10 MHz (openloop
+testbench, shelf_pct, hot), and the extracted core's rise time at hot is
+38.0 ns in CI. A 1500 um input device would lift the baseline by about 10 mV
+more at the cost of flicker noise, and was not tried.
 
 15. Aux loop oscillation with reset held
 ========================================

@@ -138,8 +138,10 @@ the schematic. The findings and what now covers them are listed below.
      - The locked limits gained the hot corner. The input device moved to
        0.13 um, which lifts the baseline to 0.28 V there, and the aux stage
        runs at four units with a compensation MIM (design notes 14 and 15).
-       The cascode's saturation margin at hot is 6 mV, short of the 20 mV
-       aimed at, and is listed in the design notes.
+       The cascode still sits 37 mV below PSP's saturation voltage at hot
+       (xm1 27 mV above), short of the 20 mV margin aimed at. The open-loop
+       response has no shelf (0.43 % at most below 10 MHz), and the rise
+       time at hot is 38.0 ns on the extracted core.
      - rise_time and every row at the hot corner in CI; openloop testbench
        (shelf_pct at every corner); make margins CORNER=hot for the device
        margins on the schematic

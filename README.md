@@ -10,6 +10,13 @@ input device, the input transconductance depends on that resistor and on
 ratios alone. The target is an equivalent noise charge of at most 2200 e rms
 on a 50 pF strip.
 
+The input device is 2000 um wide at the minimum length of 0.13 um. Its halo
+implant raises the threshold, and with it the baseline that the reset switch
+sets (0.27 V at fast process and 60 C, 0.43 V at slow process and -20 C), so
+the NMOS stack keeps its gain at the hot corner. The NMOS cascode is
+regulated by a small aux stage, and a low-tempco resistor on Out sets the
+open-loop gain near 700.
+
 ## 1. Block diagram
 
 The channel is four leaf blocks, each a hand-written SPICE subcircuit in
@@ -46,60 +53,102 @@ The channel is four leaf blocks, each a hand-written SPICE subcircuit in
 
 ## 2. Results
 
-The figures below come from `signoff run signoff/preamp.toml` on the schematic
-of this revision, at the four corners of the locked limits (typ: tt, 1.20 V,
-27 C; slow: ss, 1.08 V, 60 C; fast: ff, 1.32 V, -20 C; cold: ss, 1.08 V,
--20 C, each with its own passives). The specification states the gain, rise
-time, ENC and linearity rows after extraction. They are met on the schematic
-only, because the core is not drawn yet, and the layout is on the pending
-list. The ENC is an estimate from .noise with reset open. Units are those of
-the limit column, and the rise times with the bandwidth bits are in ns.
+The figures below come from the CI run of this revision (`.ci/run` on a clean
+clone, `signoff run signoff/preamp.toml`), at the five corners of the locked
+limits. The corners are typ (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 60 C), fast
+(ff, 1.32 V, -20 C), cold (ss, 1.08 V, -20 C) and hot (ff, 1.08 V, 60 C), each
+with its own passives. preamp_core is simulated from its extracted layout,
+while preamp_bias and preamp_bw are not drawn and are simulated from their
+schematics, so signoff labels every row "on the schematic". The ENC is an
+estimate from .noise with reset open. Units are those of the limit column,
+and the rise times with the bandwidth bits are in ns.
 
-| Row | Figure | Limit | typ | slow | fast | cold | Status |
-|---|---|---|---|---|---|---|---|
-| charge_gain | Charge gain, 12 fC, 50 pF, BW=00 | 1.6 to 2.4 mV/fC | 2.09 | 1.90 | 2.25 | 1.92 | met, schematic |
-| rise_time | Rise time 0 to 90 %, 50 pF | at most 45 ns | 29.3 | 31.2 | 29.6 | 28.4 | met, schematic |
-| enc | ENC at 50 pF, estimate from .noise | at most 2200 e | 1728 | 1846 | 1559 | 1568 | met, schematic |
-| linearity | Gain deviation, 2 to 40 fC | at most 3 % | 0.05 | 0.24 | 0.04 | 0.12 | met, schematic |
-| reset_recovery | Recovery to 1 mV of baseline | at most 100 ns | 13 | 21 | 8 | 27 | met, schematic |
-| power | Channel plus bias, 1.2 V, 27 C | at most 1.2 mW | 0.85 |  |  |  | met, schematic |
-| function_typ | Whole channel from power-up, Out step | 19.2 to 28.8 mV | 25.3 |  |  |  | met, schematic |
-| function | Whole channel from power-up, Out step | 19.2 to 28.8 mV | 25.3 | 22.9 | 27.5 | 23.5 | met, schematic |
-| stability | Overshoot at 10 pF | at most 5 % | 0.00 | 0.00 | 0.00 | 0.00 | met, schematic |
-| startup | Ready after a supply ramp | at most 1000 us | 579 | 713 | 458 | 706 | met, schematic |
-| enc_typ | ENC at typical (stretch) | at most 1800 e | 1728 |  |  |  | met, schematic |
-| supply_gain | Gain change, 1.08 to 1.32 V (stretch) | at most 2 % | 1.38 |  |  |  | met, schematic |
-| rise_bw01 | Rise time, BW=01 (reported) | none | 33.0 | 32.7 | 32.1 | 31.5 | reported |
-| rise_bw10 | Rise time, BW=10 (reported) | none | 34.7 | 34.4 | 33.8 | 33.2 | reported |
-| rise_bw11 | Rise time, BW=11 (reported) | none | 36.3 | 36.1 | 35.4 | 34.9 | reported |
-| baseline_spread | Baseline sigma, 30 mismatch samples (reported) | none | 0.88 mV |  |  |  | reported |
-| release_pedestal | Pedestal at reset release (own row) | at most 1.5 mV | 0.77 | 0.48 | 1.17 | 0.44 | met, schematic |
-| model_rise | Model against transistors, rise time | at most 15 % |  |  |  |  | pending |
+| Row | Figure | Limit | typ | slow | fast | cold | hot | Status |
+|---|---|---|---|---|---|---|---|---|
+| charge_gain | Charge gain, 12 fC, 50 pF, BW=00 | 1.6 to 2.4 mV/fC | 2.07 | 1.88 | 2.24 | 1.92 | 2.18 | met, extracted core |
+| rise_time | Rise time 0 to 90 %, 50 pF | at most 45 ns | 35.3 | 34.2 | 34.9 | 32.9 | 38.0 | met, extracted core |
+| enc | ENC at 50 pF, estimate from .noise | at most 2200 e | 1481 | 1563 | 1367 | 1357 | 1602 | met, extracted core |
+| linearity | Gain deviation, 2 to 40 fC | at most 3 % | 0.14 | 0.71 | 0.08 | 0.41 | 0.28 | met, extracted core |
+| reset_recovery | Recovery to 1 mV of baseline | at most 100 ns | 32 | 59 | 14 | 67 | 30 | met, extracted core |
+| power | Channel plus bias, 1.2 V, 27 C | at most 1.2 mW | 0.90 |  |  |  |  | met, extracted core |
+| function_typ | Whole channel from power-up, Out step | 19.2 to 28.8 mV | 24.9 |  |  |  |  | met, extracted core |
+| function | Whole channel from power-up, Out step | 19.2 to 28.8 mV | 24.9 | 22.6 | 26.9 | 23.0 | 26.3 | met, extracted core |
+| stability | Overshoot at 10 pF | at most 5 % | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | met, extracted core |
+| startup | Ready after a supply ramp | at most 1000 us | 568 | 691 | 455 | 693 | 457 | met, extracted core |
+| enc_typ | ENC at typical (stretch) | at most 1800 e | 1481 |  |  |  |  | met, extracted core |
+| supply_gain | Gain change, 1.08 to 1.32 V (stretch) | at most 2 % | 1.88 |  |  |  |  | met, extracted core |
+| rise_bw01 | Rise time, BW=01 (reported) | none | 36.8 | 35.7 | 36.3 | 34.4 | 39.5 | reported |
+| rise_bw10 | Rise time, BW=10 (reported) | none | 38.3 | 37.2 | 37.8 | 35.9 | 41.0 | reported |
+| rise_bw11 | Rise time, BW=11 (reported) | none | 39.8 | 38.7 | 39.3 | 37.4 | 42.5 | reported |
+| baseline_spread | Baseline sigma, 30 mismatch samples (reported) | none | 2.62 mV |  |  |  |  | reported |
+| release_pedestal | Pedestal at reset release (own row) | at most 1.5 mV | 0.16 | 0.19 | 0.05 | 0.22 | 0.02 | met, extracted core |
+| reset_ringing | Swing back with reset held, 10 pF (own row) | at most 45 % | 29.1 | 12.8 | 34.9 | 1.2 | 32.4 | met, extracted core |
+| startup_mismatch | Ready time, 30 samples at typ (own row) | at most 1000 us | 566 to 570 |  |  |  |  | met, extracted core |
+| function_mismatch | Out step, 30 samples at typ (own row) | 19.2 to 28.8 mV | 24.6 to 25.1 |  |  |  |  | met, extracted core |
+| pedestal_mismatch | Pedestal, 30 samples at typ (own row) | at most 1.5 mV | 0.14 to 0.18 |  |  |  |  | met, extracted core |
+| model_rise | Model against transistors, rise time | at most 15 % |  |  |  |  |  | pending |
 
 Items that are not done are listed in `signoff/pending`, which CI prints. They
-are the Verilog-A model and its row, the drawn core and its configuration, the
-model and layout faults, and one case found outside CI at ff, 60 C and 1.08 V.
+are the Verilog-A model with its row and its planted fault, the port note and
+the datasheet. Every testbench was also run once on the schematic at twelve
+crossings outside the locked corners, and all of them met every row (design
+notes, section 17).
 
+## 3. Layout
 
-## 3. Use
+The core (preamp_core, which holds preamp_amp and preamp_fb) is drawn by
+`layout/preamp_core.tcl` in Magic from the kit's device generators. The input
+device lies in two rows of 100 fingers with a dummy at each end, under the
+cascode and aux rows, with the PMOS load in its n-well above. Cf, the aux
+compensation MIM, the reset gate with its phase inverters and the Out MIM
+form the column on the In side, and the A0 resistor is four rppd segments on
+the right.
+
+![preamp_core layout](doc/preamp_core_layout.png)
+
+The figures of the drawn core below come from `signoff run signoff/core.toml`
+in the same CI run.
+
+| Check | Result |
+|---|---|
+| Area | 5824 um2 |
+| DRC, kit deck | 0 errors |
+| LVS | match |
+| Wiring capacitance | 818 fF |
+| LU.b and wide-metal spacing, `layout/rules.py` | 0 and 0 violations |
+| Rise time of the core with its bias, 50 pF | 35.1 ns typ, 37.8 ns hot, 32.6 ns cold (limit 45 ns) |
+| Planted layout fault (an input row's drains left open) | caught by LVS |
+
+The netlist that the testbenches simulate is Magic's extraction reduced by
+`tools/reduce_extraction.py`. Identical fingers in parallel become one
+instance with m, and the floating body node that Magic leaves under each
+resistor segment joins its strongest neighbour. On the core testbench at
+typical it gave the same rise time as the flat extraction (34.40 ns, design
+notes, section 19) at about a tenth of the run time, and signoff checks that
+it matches the schematic.
+
+## 4. Use
 
 The main job is a charge-injection transient at one corner. The second command
-runs the tests of the project's own measurement scripts and then the sign-off
-of every configuration in `signoff/`.
+builds the layout, runs the tests of the project's own scripts, and then the
+sign-off of every configuration in `signoff/`.
 
 ```
 make tran CORNER=slow Q=12f CDET=50p BW=00
 make test
 ```
 
-`make noise CORNER=typ` runs the noise testbench. The sign-off tool that the
-project needs is `signoff`, which is installed on the design machine with
-ngspice and the IHP SG13G2 PDK. Its last line is the verdict, and only
+`make noise CORNER=typ` runs the noise testbench, `make margins CORNER=hot`
+prints the stack devices' drain voltages against their saturation voltage on
+the schematic, and `make layout` and `make extract` build the core's GDS and
+its reduced netlist under build/. The sign-off tool that the project needs is
+`signoff`, which is installed on the design machine with ngspice, Magic,
+KLayout and the IHP SG13G2 PDK. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-is listed in `signoff/pending`. `.ci/run` installs the Python packages (pytest,
-numpy, matplotlib) and runs `make test` on a clean clone. That took 131 s on
-the 8-core design machine, of which the sign-off run took about 2 minutes.
+is listed in `signoff/pending`. `.ci/run` installs the Python packages
+(pytest, numpy, matplotlib, klayout) and runs `make test` on a clean clone.
+That took 239 s on the 8-core design machine.
 
 Every testbench uses a board resistor Rset of 4.22 kohm (E96) from rset to
-ground. It was chosen from the simulated input transconductance at typical
-(15.1 mS), and every bias current scales with its inverse.
+ground. It was chosen from the simulated input transconductance at typical,
+and every bias current scales with its inverse.
