@@ -16,11 +16,12 @@ bw0 := $(shell echo $(BW) | cut -c2)
 .PHONY: tran noise margins test signoff layout extract model datasheet clean
 
 # ---- simulation -------------------------------------------------------------
-tran:
+# The core is simulated from its drawn layout, so each run builds it first.
+tran: extract
 	signoff sim $(CONFIG) tran --corner $(CORNER) --at q=$(Q) --at cdet=$(CDET) \
 	    --at bw0=$(bw0) --at bw1=$(bw1)
 
-noise:
+noise: extract
 	signoff sim $(CONFIG) noise --corner $(CORNER)
 
 # device probes exist on the schematic only
@@ -34,7 +35,7 @@ test: extract
 	    signoff run $$config || status=1; \
 	done; exit $$status
 
-signoff:
+signoff: extract
 	signoff run $(CONFIG)
 
 # ---- layout -----------------------------------------------------------------
