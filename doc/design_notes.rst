@@ -264,16 +264,16 @@ then start, ready within 690 to 695 us. The 1 Tohm shunt stays.
 17. Crossings outside the locked corners
 ========================================
 
-Every testbench was run once on the schematic of this revision at twelve
-crossings of process, passives, supply and temperature, outside CI (signoff
-sim with a scratch configuration that adds these corners, one run each, no
-mismatch). All 98 runs finished without a solver failure, and every corner
-meets every locked row and the release pedestal row. The table gives the
-figures nearest their limits.
+Every testbench was run once at twelve crossings of process, passives,
+supply and temperature, outside CI, with the final sizes and the core
+extracted from its layout (signoff sim with a scratch configuration that adds
+these corners, one run each, no mismatch). All 96 runs finished without a
+solver failure, and every crossing meets every locked row and the project's
+own rows. The table gives the figures nearest their limits.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 8 7 7 9 9 9 9 8
+   :widths: 28 8 7 7 9 9 9 9 8 8
 
    * - Crossing (process, supply, temperature, passives)
      - Gain mV/fC
@@ -284,122 +284,136 @@ figures nearest their limits.
      - Pedestal mV
      - Start-up us
      - BW=11 rise ns
+     - Ringing %
    * - sf, 1.08 V, 60 C, bcs
-     - 2.22
-     - 33.3
-     - 1646
-     - 1.71
-     - 35
-     - 0.48
-     - 467
-     - 37.8
+     - 2.16
+     - 36.0
+     - 1570
+     - 1.31
+     - 48
+     - 0.23
+     - 468
+     - 40.3
+     - 23.5
    * - sf, 1.32 V, -20 C, bcs
-     - 2.30
-     - 31.8
-     - 1409
-     - 0.54
-     - 14
-     - 0.71
-     - 465
-     - 36.2
-   * - sf, 1.20 V, 27 C, bcs
-     - 2.28
-     - 32.8
-     - 1543
-     - 0.79
-     - 17
-     - 0.60
-     - 465
-     - 37.3
-   * - fs, 1.08 V, 60 C, wcs
-     - 1.95
-     - 33.2
-     - 1677
-     - 0.38
-     - 18
-     - 0.64
-     - 684
-     - 37.9
-   * - fs, 1.32 V, -20 C, wcs
-     - 2.00
-     - 31.6
-     - 1421
-     - 0.07
-     - 12
-     - 0.85
-     - 678
-     - 36.3
-   * - ss, 1.08 V, 60 C, bcs
-     - 2.21
-     - 31.8
-     - 1634
-     - 1.56
-     - 43
-     - 0.44
-     - 488
-     - 36.1
-   * - ss, 1.08 V, -20 C, bcs
-     - 2.26
+     - 2.23
+     - 33.9
+     - 1354
+     - 0.43
+     - 19
+     - 0.24
+     - 466
+     - 38.2
      - 31.1
-     - 1407
-     - 1.03
-     - 46
-     - 0.39
-     - 491
-     - 35.5
-   * - ss, 1.32 V, 60 C, wcs
-     - 1.99
-     - 31.8
-     - 1619
-     - 0.17
-     - 15
-     - 0.65
-     - 685
-     - 36.5
-   * - ff, 1.32 V, -20 C, wcs
-     - 2.00
-     - 32.5
-     - 1430
-     - 0.10
-     - 11
-     - 0.92
-     - 646
-     - 37.4
-   * - ff, 1.08 V, 60 C, wcs
-     - 1.96
-     - 35.6
-     - 1710
-     - 0.32
-     - 16
-     - 0.75
-     - 639
-     - 40.6
-   * - ff, 1.08 V, 60 C, typical
-     - 2.10
-     - 35.7
-     - 1706
-     - 0.41
-     - 16
-     - 0.80
-     - 543
+   * - sf, 1.20 V, 27 C, bcs
+     - 2.21
+     - 35.3
+     - 1476
+     - 0.6
+     - 36
+     - 0.23
+     - 465
+     - 39.6
+     - 28.6
+   * - fs, 1.08 V, 60 C, wcs
+     - 1.9
+     - 35.9
+     - 1587
+     - 0.18
+     - 35
+     - 0.07
+     - 686
      - 40.5
+     - 26.5
+   * - fs, 1.32 V, -20 C, wcs
+     - 1.95
+     - 33.9
+     - 1362
+     - 0.05
+     - 16
+     - 0.07
+     - 678
+     - 38.5
+     - 30.6
+   * - ss, 1.08 V, 60 C, bcs
+     - 2.14
+     - 34.4
+     - 1562
+     - 1.12
+     - 59
+     - 0.24
+     - 488
+     - 38.6
+     - 16.8
+   * - ss, 1.08 V, -20 C, bcs
+     - 2.19
+     - 33.1
+     - 1358
+     - 0.71
+     - 63
+     - 0.27
+     - 491
+     - 37.3
+     - 3.2
+   * - ss, 1.32 V, 60 C, wcs
+     - 1.95
+     - 34.4
+     - 1547
+     - 0.06
+     - 21
+     - 0.18
+     - 685
+     - 39.0
+     - 28.7
+   * - ff, 1.32 V, -20 C, wcs
+     - 1.95
+     - 34.7
+     - 1370
+     - 0.05
+     - 15
+     - 0.03
+     - 646
+     - 39.4
+     - 31.6
+   * - ff, 1.08 V, 60 C, wcs
+     - 1.91
+     - 38.0
+     - 1607
+     - 0.13
+     - 22
+     - 0.01
+     - 642
+     - 42.8
+     - 29.0
+   * - ff, 1.08 V, 60 C, typical
+     - 2.04
+     - 38.0
+     - 1603
+     - 0.19
+     - 30
+     - 0.02
+     - 545
+     - 42.7
+     - 30.6
    * - ff, 1.32 V, 60 C, bcs
-     - 2.29
-     - 35.4
-     - 1697
-     - 0.11
-     - 10
-     - 1.19
-     - 448
-     - 40.0
+     - 2.22
+     - 37.8
+     - 1593
+     - 0.15
+     - 15
+     - 0.02
+     - 450
+     - 42.3
+     - 35.8
 
 The stability testbench gave no overshoot at any crossing. The two cases that
 stopped before the coil left the transient (ff, 1.08 V, 60 C with typical
 passives, and sf with bcs passives) now run. Linearity is largest with the
-slow NMOS and the small MIM at 60 C (1.71 %), where the 40 fC step is
+slow NMOS and the small MIM at 60 C (1.31 %), where the 40 fC step is
 compressed. The raw linearity, before the leakage ramp on In is removed,
-reaches 2.6 % at fast process and 60 C. At ss and sf with bcs passives the
-operating point was found by source stepping after gmin stepping failed.
+reaches 1.6 % at fast process and 60 C. A first pass at the sizes before
+note 18, on the schematic, gave the same picture (worst rise 35.7 ns, ENC
+1710 e, linearity 1.71 %).
 
 18. Ringing with reset held and a small strip
 =============================================
