@@ -457,3 +457,24 @@ in 20 s instead of 187 s. Tying the bodies alone also left the rise time
 unchanged (34.40 ns). The kit scales each instance's mismatch with m*w*l, so
 mismatch samples keep the right spread. signoff checks that the reduced
 netlist matches the schematic and keeps Magic's capacitance.
+
+20. Planted reset fault lost on the drawn core
+==============================================
+
+Once the channel's testbenches simulated the extracted core, the planted
+reset-phase fault patched only cells/preamp_fb.sp. signoff then refused the
+unchanged extraction as no extraction of the patched schematic, so the
+release pedestal row gave no value and the fault counted as not caught.
+
+Fix: the patch wires the reset gate's PMOS to rst in the schematic and in
+layout/preamp_core.tcl alike, and its build step redraws and extracts the
+core. On the patched copy the pedestal at typical is 1.74 mV (limit 1.5 mV)
+and the Out step 17.8 mV, and CI reports the fault as caught.
+
+21. Core rise time at hot on the first drawing
+==============================================
+
+The core configuration's own row (the core with its bias, 50 pF) gave
+45.05 ns at hot on the sizes that were current when drawing began (input
+device 900 um by 0.4 um), over the 45 ns limit before any wiring. The sizes
+of note 14 bring it to 37.8 ns on the extracted core in CI.
