@@ -474,7 +474,7 @@ and the Out step 17.8 mV, and CI reports the fault as caught.
 21. Core rise time at hot on the first drawing
 ==============================================
 
-The core configuration's own row (the core with its bias, 50 pF) gave
-45.05 ns at hot on the sizes that were current when drawing began (input
-device 900 um by 0.4 um), over the 45 ns limit before any wiring. The sizes
-of note 14 bring it to 37.8 ns on the extracted core in CI.
+The core configuration's own testbench (the core with its bias, 50 pF) gave
+45.05 ns at hot on the schematic with the sizes that were in cells/ when the
+drawing began, over the 45 ns limit before any wiring. The sizes of notes 14
+and 18 bring it to 37.8 ns on the extracted core in CI.
