@@ -37,7 +37,8 @@ xm4   n2   vbp  vdd  vdd  sg13_lv_pmos w=200u l=2u   ng=40
 * The kit's rppd (low tempco) sets A0 near 700. The boosted cascodes alone
 * give several thousand, which would put the charge gain above 2.4 mV/fC
 * when the MIM is at its low corner. At 200 squares the gain reached
-* 2.37 mV/fC at ff, 1.32 V, -20 C with wcs resistors and bcs MIMs.
+* 2.37 mV/fC at ff, 1.32 V, -20 C with wcs resistors and bcs MIMs, so the
+* resistor is 180 squares.
 xra   out  vss  vss  rppd w=1u l=180u
 
 * dominant pole

@@ -478,3 +478,37 @@ The core configuration's own testbench (the core with its bias, 50 pF) gave
 45.05 ns at hot on the schematic with the sizes that were in cells/ when the
 drawing began, over the 45 ns limit before any wiring. The sizes of notes 14
 and 18 bring it to 37.8 ns on the extracted core in CI.
+
+22. Model stalled by a switched capacitor
+=========================================
+
+The first model wrote each bandwidth capacitor as a current
+(cbw0*sel0)*ddt(V(out)), with sel0 a logistic of the bw0 voltage. OpenVAF
+turns a time derivative multiplied by a nonlinear factor into an implicit
+equation, and ngspice then took 1.6 ps steps for 0.3 us before the charge
+step although Out was flat to 1 pV. The tran case took 68 s on the model
+against 19 s on the transistors.
+
+Fix: the capacitors are written in charge form, ddt(cbw0*sel0*V(out)). The
+same case takes 0.4 s and gives the same rise time (35.77 ns at typical).
+
+23. Model testbench left the reset closed
+=========================================
+
+The first block simulation read the supply from a vector that its save list
+left out, so the command that releases reset set rstb to nothing and the
+admittances were taken with In shorted to Out (0.39 mS across the ports).
+The testbench now keeps the supply as a text variable and writes the rstb
+level beside the operating point. The fit refuses an operating point with rstb
+below 90 % of the supply, or with the released Out more than 5 mV from the
+baseline.
+
+24. Fault on the feedback capacitor
+===================================
+
+The planted fault draws Cf at the 14.1 um side of the 300 fF sampling load
+instead of 16.3 um. On a patched copy at slow (scratch run, extracted core)
+the fitted Cf fell from 406 fF to 336 fF and the model's gain rose to
+2.35 mV/fC, still inside the window, because slow has the largest MIM and the
+lowest gain. The fault is caught at the other corners, where the gain passes
+2.4 mV/fC, and model_gain fails there.

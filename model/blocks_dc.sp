@@ -1,0 +1,56 @@
+blocks_dc: open-loop DC transfer and reset conductance of the channel
+* -----------------------------------------------------------------------------
+* blocks_dc.sp  DC block simulations for the model
+* -----------------------------------------------------------------------------
+.include header.spice
+.include cells.spice
+.include cells/preamp.sp
+.include base.spice
+
+vdd   vdd  0    {vdd}
+
+* transfer: In forced, Out free, reset open
+xta   ina  outa rsta bwa0 bwa1 rseta vdd  0    preamp
+rseta rseta 0   4.22k
+vrsta rsta 0    {vdd}
+rbwa0 bwa0 0    1k
+rbwa1 bwa1 0    1k
+vina  ina  0    {base}
+
+* reset switch: Out forced 5 mV above and below In
+* The switch current is taken as the difference of the two, so the input
+* device's gate current cancels.
+vrst  rst  0    0
+xsp   inp  outp rst  bwp0 bwp1 rsetp vdd  0    preamp
+rsetp rsetp 0   4.22k
+rbwp0 bwp0 0    1k
+rbwp1 bwp1 0    1k
+vinp  inp  0    {base}
+voutp outp 0    {base + 5m}
+xsm   inm  outm rst  bwm0 bwm1 rsetm vdd  0    preamp
+rsetm rsetm 0   4.22k
+rbwm0 bwm0 0    1k
+rbwm1 bwm1 0    1k
+vinm  inm  0    {base}
+voutm outm 0    {base - 5m}
+
+.control
+save outa vdd ina vinp#branch vinm#branch
+op
+let low = v(ina) - 6m
+let high = v(ina) + 6m
+let top = v(vdd)
+set low = "$&low"
+set high = "$&high"
+set top = "$&top"
+
+* Out against In, through both clip levels
+dc vina $low $high 2u
+wrdata transfer.txt v(outa)
+
+* switch conductance against rstb
+dc vrst 0 $top 5m
+let g = (i(vinp) - i(vinm))/10m
+wrdata reset.txt g
+.endc
+.end
