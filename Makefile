@@ -53,8 +53,13 @@ extract: layout
 	$(PYTHON) tools/reduce_extraction.py build/extracted/preamp_core.spice \
 	    build/extracted/preamp_core_reduced.spice
 
-# ---- views not yet built ----------------------------------------------------
-model datasheet:
+# ---- model and datasheet ----------------------------------------------------
+# The sweeps of detector capacitance and charge at every corner, on the model
+# and on the extracted core, too long for CI. They rewrite model/records/.
+model: extract
+	$(PYTHON) model/sweep.py
+
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

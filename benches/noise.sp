@@ -71,15 +71,22 @@ end
 * charge gain in the flat band
 * Between the coil's corner (a few hertz) and the loop's band (MHz) Out
 * follows the injected charge as a settled step does. The gain is read at
-* 100 kHz, from 1 V of AC at inj.
-ac dec 5 10k 1meg
+* 100 kHz, from 1 V of AC at inj. The loop's band falls as the strip grows,
+* so above 50 pF the top of the flatness window falls with it (250 kHz at
+* 200 pF).
+let top_hz = 1e6
+if v(cpf) gt 50
+  let top_hz = 5e7/v(cpf)
+end
+set top_hz = "$&top_hz"
+ac dec 5 10k $top_hz
 let band_mv_fc = mag(v(out))*1e3/$charge_fc
 let gain_mv_fc = band_mv_fc[5]
 let flatness_pct = (vecmax(band_mv_fc) - vecmin(band_mv_fc))/gain_mv_fc*100
 echo "gain_mv_fc = $&gain_mv_fc"
 echo "flatness_pct = $&flatness_pct"
 if flatness_pct gt 2
-  echo "noise: the charge gain is not flat from 10 kHz to 1 MHz"
+  echo "noise: the charge gain is not flat from 10 kHz to $top_hz Hz"
   set live = 0
 end
 echo "gain_mv_fc = $&gain_mv_fc" > gain.txt

@@ -99,9 +99,12 @@ pending list.
      - The model clips only at the rails, so a 260 fC sweep looks linear
        where the transistors saturate near the load's knee.
      - minor
-     - Clip levels and knee come from a DC transfer of preamp_core at the
-       same corner; the model is compared at one charge beyond the knee.
-     - model bench (later; listed)
+     - The model's load law (the knee where the gain starts to fall, and a
+       clip level at each side) is fitted to an open-loop DC transfer of the
+       channel at the same corner, and the model is compared with the
+       transistors at 260 fC, beyond the knee.
+     - model bench at every corner, rows model_knee and model_rise
+       (covered)
    * - S3
      - At slow, the load's 0.4 V overdrive, the cascode, the swing and the
        margin exceed 1.08 V above a 0.35 V baseline.
