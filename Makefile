@@ -59,8 +59,18 @@ extract: layout
 model: extract
 	$(PYTHON) model/sweep.py
 
+# The sign-off values are taken as they stand and made only where a run is
+# missing, so a clean clone draws, extracts and signs off first. The model's
+# records are committed, but the step waveforms are not, so a clean clone
+# also runs make model, which remakes both.
 datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+	if [ ! -s build/signoff/core/spec/values.csv ] || [ ! -s build/signoff/preamp/spec/values.csv ]; then \
+	    $(MAKE) extract; \
+	fi
+	[ -s build/signoff/core/spec/values.csv ] || signoff run signoff/core.toml
+	[ -s build/signoff/preamp/spec/values.csv ] || signoff run signoff/preamp.toml
+	[ -d build/model/steps ] || $(MAKE) model
+	$(PYTHON) tools/datasheet.py
 
 clean:
 	rm -rf build

@@ -508,7 +508,8 @@ baseline.
 
 The planted fault draws Cf at the 14.1 um side of the 300 fF sampling load
 instead of 16.3 um. On a patched copy at slow (scratch run, extracted core)
-the fitted Cf fell from 406 fF to 336 fF and the model's gain rose to
+the fitted Cf fell from 447 fF to 336 fF and the model's gain rose to
 2.35 mV/fC, still inside the window, because slow has the largest MIM and the
-lowest gain. The fault is caught at the other corners, where the gain passes
-2.4 mV/fC, and model_gain fails there.
+lowest gain. In the sign-off run the fault's model_gain values spanned 2.35
+to 2.80 mV/fC, outside the window at four of the five corners, so the fault
+is caught.

@@ -270,7 +270,10 @@ The charge was swept at each corner with the tran testbench::
 
 The gain at every point was collected in a CSV file (columns corner, q_fc
 and gain_mv_fc) and passed to ``tools/dynamic_range.py``, which interpolates
-linearly between the sweep points. preamp_core was simulated from its
+linearly between the sweep points. ``make model`` runs the same sweep on the
+channel and on the Verilog-A model and keeps the result in
+model/records/dynamic_range.csv. Its run of 2026-12-24 gave the same figures
+for the extracted core, and the model's are in the datasheet. preamp_core was simulated from its
 extracted layout, while preamp_bias and preamp_bw are not drawn and were
 simulated from their schematics. The testbench takes Out as the average from
 0.4 to 0.59 us after the step. At 260 fC, at slow and at cold, Out moved by

@@ -1,0 +1,244 @@
+=========================
+kimstrip-preamp datasheet
+=========================
+
+kimstrip-preamp is the charge-sensitive preamplifier channel of a
+silicon-strip readout chip in IHP SG13G2 at 1.2 V, carried from the 2.5 V
+SVX4 front end. Negative charge from the strip is integrated on a 400 fF MIM
+feedback capacitor, and Out rises by about 2 mV for each fC. A constant-gm
+beta multiplier sets every current from one external resistor, so the input
+transconductance, the loop gain and the rise time hold over process and
+temperature. The channel is specified for an equivalent noise charge of at
+most 2200 e rms on a 50 pF strip.
+
+1. Description
+==============
+
+A wide thin-oxide NMOS in weak inversion (2000 um by 0.13 um) drives Out
+through an NMOS cascode, which a small aux stage regulates, and a cascoded
+PMOS load. Out is the dominant-pole node. It carries the feedback capacitor,
+the 300 fF sampling load of the next stage and the two bandwidth capacitors,
+and a low-tempco rppd resistor on Out sets the open-loop gain near 700.
+
+While rstb is low, a transmission gate shorts In to Out, the input device is
+diode-connected and Out settles to its gate-source voltage. That voltage is
+the baseline (about 0.27 V at fast process and 60 C, 0.43 V at slow process
+and -20 C). When rstb goes high, charge collected on In moves Out upward from
+the baseline, so the dynamic range has a single polarity. The 2.5 V
+original's output follower and baseline servo are not carried over, and the
+baseline has no trim.
+
+Two control bits add 100 fF (bw0) and 200 fF (bw1) to Out through NMOS
+switches and slow the rise by up to about 15 %.
+
+2. Pins
+=======
+
+The pins of the channel (subcircuit preamp, ports in this order) are listed
+below.
+
+======  ==========  =========================================================
+Pin     Kind        Function
+======  ==========  =========================================================
+in      analog      Detector input, held at the baseline by the loop
+out     analog      Charge output, about 2 mV/fC above the baseline, 300 fF load
+rstb    CMOS input  Low resets (In shorted to Out), high during collection
+bw0     CMOS input  High adds 100 fF to Out
+bw1     CMOS input  High adds 200 fF to Out
+rset    analog      External resistor to vss, sets every bias current
+vdd     supply      1.08 to 1.32 V
+vss     supply      Ground and substrate
+======  ==========  =========================================================
+
+3. Block diagram
+================
+
+The channel is made of three leaf blocks. preamp_core holds the input
+amplifier (preamp_amp) and the feedback capacitor with its reset gate
+(preamp_fb), and is the only block that is drawn. The testbench around the
+channel is shown as well.
+
+::
+
+                                 rstb
+                                  |
+                     +------------+------------+
+                     | preamp_fb               |
+                     | Cf 400 fF, reset gate   |      bw0   bw1
+                     +---+-----------------+---+       |     |
+                         |                 |        +--+-----+--+
+  step                   |   preamp_amp    |        | preamp_bw |
+   |                     +----|>-----------+--------+ 100/200 fF|
+  2990 ohm               |                 |        +-----------+
+   +-------+--- Cdet ----+ in          out +------------+----- 300 fF
+  10 ohm   |   50 pF           ^  ^  ^                   (next stage)
+   |       |                 vbp vbpc vbnc
+  gnd     gnd                  |  |  |
+                          +----+--+--+----+
+                          |  preamp_bias  +--- rset --- Rset (board)
+                          +---------------+
+
+Charge is injected as on the original test chip. A step with 100 ps edges
+drives a 2990 ohm and 10 ohm divider, and the divider's tap drives the
+detector capacitance, so a 12 fC charge at 50 pF is a 72 mV step.
+
+4. Operating conditions
+=======================
+
+The channel is specified under the conditions below.
+
+=======================  ========================  ==========================
+Condition                Range                     Note
+=======================  ========================  ==========================
+Supply vdd               1.08 to 1.32 V            1.2 V nominal
+Temperature              -20 to 60 C
+Rset                     4.22 kohm (E96) to vss    chosen from the simulated
+                                                   gm at typical
+Detector capacitance     50 pF                     swept 10 to 200 pF
+Charge                   negative, 2 to 40 fC      linear range, swept to
+                                                   260 fC
+Out load                 300 fF                    next stage's sampling cap
+Control inputs           CMOS levels at vdd        driven through 1 kohm,
+                                                   200 ps edges in testbenches
+=======================  ========================  ==========================
+
+The figures are simulated at the five corners of the specification's limits,
+listed below. The passives (res, cap and hbt corners) follow the process
+side.
+
+======  =======  ======  ======  ========
+Corner  Process  vdd     Temp    Passives
+======  =======  ======  ======  ========
+typ     tt       1.20 V  27 C    typical
+slow    ss       1.08 V  60 C    wcs
+fast    ff       1.32 V  -20 C   bcs
+cold    ss       1.08 V  -20 C   wcs
+hot     ff       1.08 V  60 C    bcs
+======  =======  ======  ======  ========
+
+Twelve further crossings of process, passives, supply and temperature were
+run once outside CI, and every testbench met every row there (design notes,
+section 17).
+
+5. Results
+==========
+
+The table below gives each figure at each corner with the specification's
+limit. It is generated by ``make datasheet`` from the values that the named
+sign-off runs wrote and from the model's records, and the second table names
+each run. A figure marked "extracted core" comes from the whole channel with
+preamp_core simulated from its extracted layout, while preamp_bias and
+preamp_bw, which are not drawn, are simulated from their schematics. The
+sign-off tool writes these rows as schematic, because two of the three leaf
+cells have no layout. "Extracted" marks the drawn core alone with its bias
+(the core's own sign-off), and "model" marks figures that are read from the
+Verilog-A model's sweeps. The ENC is an estimate from .noise of a switched circuit, taken with
+reset open over 10 kHz to 100 MHz and divided by the gain at the same
+operating point.
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin results
+   :end-before: .. end results
+
+6. Main curves
+==============
+
+The curves below are drawn by ``make datasheet`` from the waveforms and
+sweeps that ``make model`` records, with BW=00 throughout. Each picture names
+its run in its bottom line.
+
+.. figure:: datasheet_step.png
+
+   Step response of Out to 12 fC at 50 pF at the five corners, from
+   ``make model``. Solid lines come from the channel with its extracted core,
+   dashed lines from the Verilog-A model with its parameters at the same
+   corner.
+
+.. figure:: datasheet_cdet.png
+
+   ENC and rise time against detector capacitance at 12 fC, from
+   ``make model``. The ENC comes from the noise testbench on the channel with
+   its extracted core. The rise time is the model's (lines), with points of
+   the extracted core. The dotted line marks the specified 50 pF.
+
+.. figure:: datasheet_charge.png
+
+   Charge gain against charge up to 260 fC at 50 pF, from ``make model``.
+   Lines are the model, points the channel with its extracted core. The
+   dotted line marks 40 fC, the end of the linear range.
+
+The dynamic range has a single polarity, because Out moves up from the
+baseline toward the PMOS side. The table below gives the charge in fC at which the gain has
+fallen 1, 3 and 10 % below its 12 fC value, from the same charge sweep.
+"Beyond" means the sweep ends at 260 fC before the gain falls that far, and
+"failed" means a point of the sweep did not finish.
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin range
+   :end-before: .. end range
+
+The model's parameters are taken from block simulations of preamp_core and
+preamp_bias at each corner, and are listed below.
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin model
+   :end-before: .. end model
+
+The drawn core is shown below. The picture is made by ``tools/layout_png.py``
+in KLayout from the GDS that ``make layout`` writes.
+
+.. figure:: preamp_core_layout.png
+
+   Layout of preamp_core, drawn in Magic by ``layout/preamp_core.tcl``.
+
+7. Noise by source
+==================
+
+The ENC of each group of noise sources is listed below, added in quadrature.
+The figures come from the noise testbench of the channel's sign-off run,
+whose script (``tools/noise_sources.py``) groups the .noise contributions by
+instance. The extracted core is one flat netlist, so its input device,
+cascodes, aux stage, load and reset switch form one group, and the switch
+group holds only the bandwidth switches. The 10 ohm of the injection divider
+is in series with the detector, as on the test chip, and counts in every
+figure.
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin noise
+   :end-before: .. end noise
+
+8. Start-up
+===========
+
+The bias generator has a static start-up circuit that senses a cascoded copy
+of the reference current and is fully off once the reference runs, so the
+zero-current state is no DC solution. The bias filters on vbp and vbpc have a
+time constant of about 100 us, and they set the time until the channel is
+ready. The startup testbench ramps the supply from 0 V in 1 us and in 100 us
+with reset held, and reports the worst time from the start of the ramp until
+Out stays within 1 mV of its final level (row "Ready after a supply ramp"
+above, limit 1 ms). The testbench limits the time step to 0.2 us, because
+without that limit a step could jump over the start-up kick (design notes,
+section 16).
+
+9. Mismatch
+===========
+
+Mismatch is simulated with 30 fixed-seed samples at the typical corner. The
+baseline has no trim, so its spread is reported as a standard deviation
+without a limit. The other rows must hold in every sample, and the table
+gives the least and greatest value of the samples.
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin mismatch
+   :end-before: .. end mismatch
+
+10. Open items
+==============
+
+The items below are not done yet. They are listed in the sign-off's pending
+list, which CI prints, and no release is cut while one stands.
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin pending
+   :end-before: .. end pending

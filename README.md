@@ -86,13 +86,20 @@ and the rise times with the bandwidth bits are in ns.
 | startup_mismatch | Ready time, 30 samples at typ (own row) | at most 1000 us | 566 to 570 |  |  |  |  | met, extracted core |
 | function_mismatch | Out step, 30 samples at typ (own row) | 19.2 to 28.8 mV | 24.6 to 25.1 |  |  |  |  | met, extracted core |
 | pedestal_mismatch | Pedestal, 30 samples at typ (own row) | at most 1.5 mV | 0.14 to 0.18 |  |  |  |  | met, extracted core |
-| model_rise | Model against transistors, rise time | at most 15 % |  |  |  |  |  | pending |
+| model_rise | Model against transistors, rise time | at most 15 % | 1.26 | 0.12 | 1.39 | 0.51 | 0.42 | met, model and extracted core |
+| model_knee | Model against transistors, gain at 260 fC (own row) | at most 5 % | 0.47 | 0.31 | 1.33 | 0.54 | 0.24 | met, model and extracted core |
+| model_gain | Model's charge gain, 12 fC, 50 pF (own row) | 1.6 to 2.4 mV/fC | 2.07 | 1.86 | 2.23 | 1.91 | 2.17 | met, model |
 
-Items that are not done are listed in `signoff/pending`, which CI prints. They
-are the Verilog-A model with its row and its planted fault, the port note and
-the datasheet. Every testbench was also run once on the schematic at twelve
-crossings outside the locked corners, and all of them met every row (design
-notes, section 17).
+Both planted circuit faults are caught: the reset gate's PMOS on the wrong
+phase by release_pedestal, and a feedback MIM drawn at the sampling load's
+size by model_gain. `signoff/pending`, which CI prints, is empty. Every
+testbench was also run once at twelve crossings outside the locked corners,
+and all of them met every row (design notes, section 17).
+
+The datasheet (`doc/datasheet.rst`) gives these figures with their runs, the
+main curves, the noise by source and the mismatch rows. The port note
+(`doc/port_note.rst`) maps every device of the 2.5 V original to its SG13G2
+counterpart and gives the single-polarity dynamic range.
 
 ## 3. Layout
 
@@ -127,7 +134,27 @@ typical it gave the same rise time as the flat extraction (34.40 ns, design
 notes, section 19) at about a tenth of the run time, and signoff checks that
 it matches the schematic.
 
-## 4. Use
+## 4. Model
+
+`model/preamp.va` is a Verilog-A model of the channel, compiled by OpenVAF.
+It holds the input transconductance against a load law on Out (open-loop
+gain, a knee where the load leaves saturation and a clip level at each side),
+the Out capacitance, the feedback and input capacitances, a reset
+conductance set by the rstb voltage and the two bandwidth capacitors. The
+model testbench (`model/bench.py`, run by signoff at every corner) takes the
+parameters from block simulations of the channel at that corner
+(`model/blocks_ac.sp` for the admittances, `model/blocks_dc.sp` for the
+open-loop DC transfer and the reset switch, fitted by `model/fit.py`), then
+runs the tran case on the model and on the transistors at 12 fC and 260 fC.
+
+`make model` runs the sweeps that are too long for CI at every corner:
+detector capacitance from 10 to 200 pF, and charge from 2 to 260 fC, on the
+model and on the channel with its extracted core, with the ENC from the noise
+testbench. It rewrites the records in `model/records/` and took 428 s.
+`make datasheet` draws the datasheet's curves and tables from those records
+and from the sign-off runs' values.
+
+## 5. Use
 
 The main job is a charge-injection transient at one corner. The second command
 builds the layout, runs the tests of the project's own scripts, and then the
@@ -138,12 +165,13 @@ make tran CORNER=slow Q=12f CDET=50p BW=00
 make test
 ```
 
-`make noise CORNER=typ` runs the noise testbench, `make margins CORNER=hot`
+`make noise CORNER=typ` runs the noise testbench, `make model` and
+`make datasheet` rebuild the model's sweeps and the datasheet, `make margins CORNER=hot`
 prints the stack devices' drain voltages against their saturation voltage on
 the schematic, and `make layout` and `make extract` build the core's GDS and
 its reduced netlist under build/. The sign-off tool that the project needs is
-`signoff`, which is installed on the design machine with ngspice, Magic,
-KLayout and the IHP SG13G2 PDK. Its last line is the verdict, and only
+`signoff`, which is installed on the design machine with ngspice, OpenVAF,
+Magic, KLayout and the IHP SG13G2 PDK. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed in `signoff/pending`. `.ci/run` installs the Python packages
 (pytest, numpy, matplotlib, klayout) and runs `make test` on a clean clone.
