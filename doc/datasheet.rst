@@ -165,7 +165,10 @@ its run in its bottom line.
 
    Charge gain against charge up to 260 fC at 50 pF, from ``make model``.
    Lines are the model, points the channel with its extracted core. The
-   dotted line marks 40 fC, the end of the linear range.
+   dotted line marks 40 fC, the end of the linear range. At 2 fC the
+   extracted points read 0.4 to 1.6 % above their 12 fC value, while the
+   linearity row, taken by its own testbench, stays at or below 0.71 %. The
+   cause of that difference was not examined.
 
 The dynamic range has a single polarity, because Out moves up from the
 baseline toward the PMOS side. The table below gives the charge in fC at which the gain has
