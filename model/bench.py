@@ -88,8 +88,7 @@ def run(folder):
     params = fit.fit(folder)
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
     (folder / "preamp_card.sp").write_text(fit.card(params, f"preamp_card.sp  Model card at corner {corner}"))
-    for printed, name, scale in fit.PRINTED:
-        print(f"{printed} = {params[name] * scale:.6g}")
+    print("\n".join(fit.printed_lines(params)))
 
     # tran case on both views
     result = {}

@@ -312,6 +312,10 @@ def fit(folder):
     return params
 
 
+def printed_lines(params):
+    return [f"{printed} = {params[name] * scale:.6g}" for printed, name, scale in PRINTED]
+
+
 def card(params, title):
     values = " ".join(f"{name}={params[name]:.6g}" for name in CARD_ORDER)
     return (f"* {title}\n"
@@ -335,8 +339,7 @@ def main(argv=None):
         return 1
     if args.card:
         Path(args.card).write_text(card(params, args.title))
-    for printed, name, scale in PRINTED:
-        print(f"{printed} = {params[name] * scale:.6g}")
+    print("\n".join(printed_lines(params)))
     return 0
 
 
