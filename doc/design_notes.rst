@@ -513,3 +513,16 @@ the fitted Cf fell from 447 fF to 336 fF and the model's gain rose to
 lowest gain. In the sign-off run the fault's model_gain values spanned 2.35
 to 2.80 mV/fC, outside the window at four of the five corners, so the fault
 is caught.
+
+25. Noise testbench refused large strips
+========================================
+
+The first run of the model sweeps had no ENC at 150 and 200 pF at any corner.
+The noise testbench writes its spectrum only when the charge gain is flat
+within 2 % from 10 kHz to 1 MHz, and with a larger strip the loop's band
+falls toward 1 MHz (2.1 to 2.5 % at 150 pF, 2.9 to 3.4 % at 200 pF).
+
+Fix: above 50 pF the top of the flatness window falls as 50 pF over the
+strip (250 kHz at 200 pF), and the gain is still read at 100 kHz. At 50 pF
+and below the check is unchanged, and the CI ENC at typical stays 1481 e.
+The rerun of make model gave every ENC point (3505 to 4386 e at 200 pF).
