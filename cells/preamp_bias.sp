@@ -93,11 +93,13 @@ xcf1c vbp    vdd    cap_cmim w=80u l=80u
 xcf1d vbp    vdd    cap_cmim w=80u l=80u
 
 * cascode gate
-* 8.8 Mohm and 12 pF, 120 us (1.76 kHz in the fast corner). Referenced to
-* vss, so vbpc starts near its final level at power-up.
-xrf2  vbpcr  vbpc   vss    rhigh w=0.5u l=2980u
-xcf2a vbpc   vss    cap_cmim w=64u l=64u
-xcf2b vbpc   vss    cap_cmim w=64u l=64u
+* 8.8 Mohm and 12 pF, 120 us (1.76 kHz in the fast corner). Returned to vdd
+* like the load gate, so that n2 follows a supply step and xm4 keeps its
+* drain-source voltage. The resistor body sits in the vdd n-well for the
+* same reason.
+xrf2  vbpcr  vbpc   vdd    rhigh w=0.5u l=2980u
+xcf2a vbpc   vdd    cap_cmim w=64u l=64u
+xcf2b vbpc   vdd    cap_cmim w=64u l=64u
 
 * aux cascode gate
 * 4.4 Mohm and 5 pF, 25 us. Unfiltered, this line adds about 200 e through the
