@@ -8,6 +8,10 @@ channel: whole channel from power-up, 12 fC into 50 pF, reset and recovery
 .include cells/preamp.sp
 .option method=gear reltol=1e-4
 
+* tighter truncation tolerance through the start-up of the reference, where
+* mismatch samples at cold stalled at vbp
+.option trtol=1
+
 * channel and board
 * The supply ramps from 0 V, so the bias start-up is part of every run.
 vdd   vdd  0    pwl(0 0 10u {vdd})

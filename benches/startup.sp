@@ -11,6 +11,11 @@ startup: supply ramps of 1 us and 100 us with reset held, 50 pF strip
 * shunt on every node gives it one and moves no result.
 .option rshunt=1e12
 
+* The reference turns on regeneratively partway up the ramp, and with the
+* default truncation tolerance some mismatch samples at cold stalled there
+* with a too-small timestep at vbp.
+.option trtol=1
+
 * channel and board
 * The ramp has no DC value, because the transient would start from it.
 * The live operating point takes the final supply from vfin instead.

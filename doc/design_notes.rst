@@ -526,3 +526,39 @@ Fix: above 50 pF the top of the flatness window falls as 50 pF over the
 strip (250 kHz at 200 pF), and the gain is still read at 100 kHz. At 50 pF
 and below the check is unchanged, and the CI ENC at typical stays 1481 e.
 The rerun of make model gave every ENC point (3505 to 4386 e at 200 pF).
+
+26. Supply step seen as charge
+==============================
+
+With reset open and no charge, a 10 mV step on vdd with 1 ns edges moved Out
+by 2.07 mV at typical and 3.54 mV at hot 200 ns later, which is 1.00 fC and
+1.62 fC at the charge gain of the same run (supply_step testbench, signoff
+sim, extracted core with the bias on the schematic). The ENC is about
+0.24 fC.
+
+Cause: the filter capacitors of vbpc went to vss, so vbpc and with it n2
+stayed put while vdd stepped, and xm4 took the whole step on its
+source-drain voltage.
+
+Fix: the vbpc filter capacitors and the body of its rhigh resistor are
+returned to vdd, as those of vbp already were, so n2 follows the supply.
+The same testbench then gives 0.018 fC at typical and 0.002 fC at hot. The
+start-up testbench at cold gave 701.7 us, against 693 us before.
+
+27. Mismatch samples stalled during the supply ramp at cold
+===========================================================
+
+Run with 30 mismatch samples at the cold corner, the channel testbench
+stopped with a too-small timestep at vbp 5.97 us into its 10 us supply ramp
+in sample 12, and the start-up testbench in sample 14, 52 us into its
+100 us ramp. A probe of sample 14 showed the reference turning on at that
+moment, with vbpr falling by 0.1 V in 1 us as the loop regenerates. Rerun
+alone, the same sample passed with a 0.1 us or 50 ns step limit, with
+reltol 1e-5, with a 100 Gohm shunt and with trtol=1, and also passed
+unchanged with a shorter run, so the stall is numerical.
+
+Fix: the channel and start-up testbenches run with trtol=1, which shortens
+the steps where the waveform bends sharply and leaves the flat parts alone.
+All 30 samples at cold then simulate in both testbenches (ready within
+700.2 to 704.3 us, Out step 22.81 to 23.12 mV), and the start-up and
+function mismatch rows run at cold as well as at typical.
