@@ -552,7 +552,7 @@ Run with 30 mismatch samples at the cold corner, the channel testbench
 stopped with a too-small timestep at vbp 5.97 us into its 10 us supply ramp
 in sample 12, and the start-up testbench in sample 14, 52 us into its
 100 us ramp. A probe of sample 14 showed the reference turning on at that
-moment, with vbpr falling by 0.1 V in 1 us as the loop regenerates. Rerun
+moment, with vbpr falling by 0.11 V in the last 2 us before the stop as the loop regenerates. Rerun
 alone, the same sample passed with a 0.1 us or 50 ns step limit, with
 reltol 1e-5, with a 100 Gohm shunt and with trtol=1, and also passed
 unchanged with a shorter run, so the stall is numerical.
