@@ -16,10 +16,10 @@ was eased.
 ===========
 
 The table lists each finding with its failing case, its severity, the fix and
-the run that covers it. "Covered" means the named run exists and runs in CI at
-the five corners of the locked limits, with the core extracted from its
-layout. "Later" means the part is not built yet and the case is on the
-pending list.
+the run that covers it. "Covered" means the named row or figure is produced
+by a testbench that runs in CI at the five corners of the locked limits, on
+the extracted channel. A run outside CI (a make target or a run recorded in
+the design notes) is named as such.
 
 .. list-table::
    :header-rows: 1
@@ -78,15 +78,19 @@ pending list.
        degenerated device's bulk on the substrate it is closer to
        UT*ln(K)/Rset, which gives too little gm.
      - minor
-     - Rset is chosen from a simulated gm at typical; gm is printed.
-     - tran bench, figure gm_ms (covered)
+     - Rset is chosen from a simulated gm at typical.
+     - own row input_gm of the bias configuration (bias_gm testbench, gm of
+       a copy of the input device through a 1:40 load, typ, hot and cold,
+       covered); rise_time at every corner
    * - R7
      - Headroom at cold: baseline, swing, load and cascode saturation added to
        1.12 V at 1.08 V supply.
      - minor
      - Baseline at most 0.5 V at cold; the input device's Vgs gives about
-       0.34 V there.
-     - linearity and channel benches at the cold corner (covered)
+       0.43 V there.
+     - linearity row at the cold corner (covered). The baseline itself is
+       printed by the channel testbench (base_mv) at every corner, and no
+       row bounds it.
    * - S1
      - A channel whose reference never starts passes the start-up row,
        because Out is stable at a wrong level, and the channel bench started
@@ -112,8 +116,8 @@ pending list.
      - The baseline is lower than planned (0.30 V at slow), and the cascode
        bias holds vbpc 10 to 31 mV above vss, which leaves the load 54 mV
        over its Vdsat at slow with Out 0.1 V above the baseline.
-     - linearity bench at slow and cold (covered); load margin from a
-       scratch operating-point run at the four corners
+     - linearity row at slow and cold (covered). The load's margin is
+       printed by make margins on the schematic, outside CI.
 
 3. Review of the built amplifier
 ================================
@@ -238,10 +242,12 @@ probes and transients on the schematic. The findings are listed below.
        gain falls 3.3 % at 80 fC (Out 152 mV above the baseline) and 5.4 % at
        100 fC, and at hot 5.2 % at 100 fC.
      - minor
-     - None yet. The linearity row (2 to 40 fC) is met with a wide margin.
-       The model will take both clip levels and the knee from a DC transfer
-       of the core, and the datasheet will state the range.
-     - later (model and datasheet, listed)
+     - None in the circuit. The linearity row (2 to 40 fC) is met with a
+       wide margin. The model takes both clip levels and the knee from a DC
+       transfer of the channel, and the datasheet states the range.
+     - make model's charge sweep to 260 fC and the datasheet's dynamic range
+       table, outside CI (records in model/records); row model_knee at
+       260 fC in CI
 
 The same reader checked and found sound: linearity from 2 to 40 fC at cold
 and hot, the 10 pF overshoot with reset open (none at any corner, 86 degrees
@@ -249,3 +255,116 @@ of main-loop margin), the aux loop with reset open (47 to 57 degrees), the
 rise time at hot against solver tolerances (within 0.01 ns), gm against Rset
 (within 1 % of the ideal scaling for 3.8 and 4.64 kohm), and start-up with
 reset held.
+
+5. Review of the signed-off channel
+===================================
+
+The channel signed off with its core drawn. Two readers outside the design
+read the cells, testbenches, extracted netlist, model and documents, and ran
+single testbenches on the extracted core. The findings and what now covers
+them are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With reset open, a 10 mV step on vdd moved Out by 2.10 mV at typ and
+       3.61 mV at hot, 1.01 and 1.66 fC, because the vbpc filter went to vss
+       and xm4 took the step on its drain-source voltage.
+     - serious
+     - The vbpc filter capacitors and resistor body are returned to vdd
+       (design note 26).
+     - own row supply_fc (supply_step testbench, at most 0.2 fC) at every
+       corner
+   * - C2
+     - With reset held and a 10 pF strip the loop rang back by 29 to 35 %.
+       After 100 fC at 50 pF, Out undershot by 5 % and recovered in 129 ns
+       at cold.
+     - serious
+     - The reset loop is damped at its cause (design notes).
+     - own rows reset_damping (held testbench, at most 15 %) and
+       recovery_100fc (recovery testbench, at most 100 ns) at every corner;
+       reset_ringing and release_pedestal kept
+   * - C3
+     - A channel mismatch sample at cold stopped with a too-small timestep
+       at vbp during the supply ramp, and no mismatch row ran at cold.
+     - minor
+     - The start-up and function mismatch rows run at cold as well, and the
+       channel and start-up testbenches use trtol=1 (design note 27).
+     - startup_mismatch and function_mismatch, 30 samples at typ and cold
+   * - C4
+     - model_gain held only the model's own gain to the window, so a model
+       15 % off the transistors passed.
+     - minor
+     - Own row on the model's gain error against the transistors. The
+       model's bandwidth capacitors, reset conductance and lower clip are
+       fitted but not compared with the transistors in a transient.
+     - own row model_gain_error (at most 3 %) at every corner; model_gain
+       kept for the planted fault
+   * - C5
+     - Review rows said "covered" for runs outside CI, the README's results
+       were typed by hand, and the datasheet left out the detrending of the
+       linearity row, the time between resets, the gain against detector
+       capacitance, the bit order, power at every corner and what is not
+       covered.
+     - minor
+     - The results tables are generated from the sign-off run by make
+       datasheet and name the run by date and commit. The linearity
+       testbench prints the raw figure and the ramp beside the judged one.
+     - the documents; gain_dev_raw_pct and ramp_mv_us of the linearity
+       testbench
+   * - C6
+     - preamp_bias and preamp_bw were not drawn, so every row ran on the
+       schematic, and the ratios that cross blocks had never been drawn.
+     - minor
+     - Both blocks are drawn and the channel is assembled from the three
+       drawn blocks, with the replicas drawn like the devices they copy.
+     - preamp.toml on the extracted channel; bias.toml and bw.toml (DRC,
+       LVS and one row each)
+
+6. Review of the second-release plan
+====================================
+
+The plan for drawing the whole channel and for the repairs above was read by
+one reader outside the design. The findings that bear on this release are
+listed below. The findings on the baseline reference mode (F1, F3, F4, F6
+and F7) belong to a mode that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F2
+     - Damping by a switch of a few hundred ohms needs an NMOS about 64
+       times wider at cold, with a pedestal near 10 to 14 mV, and the
+       measured ringing falls as the switch resistance rises.
+     - serious
+     - The switch resistance was swept at fast and cold with 10 and 50 pF
+       strips before the fix was chosen (design notes).
+     - reset_damping, recovery_100fc and release_pedestal at every corner
+   * - F5
+     - Drawn over the substrate, the vbp filter resistor's body would tie
+       about 0.5 pF of vbp to vss, and vbp would lag a supply step by about
+       56 uV, 0.56 fC at typ.
+     - serious
+     - The vbp and vbpc filter resistors are drawn over an n-well tied to
+       vdd, with their bodies joined there.
+     - supply_fc on the extracted channel at every corner
+   * - F8
+     - Tightening reset_ringing would revise a row, and supply_step reads Out
+       while In floats, so the leakage ramp adds to it.
+     - minor
+     - reset_ringing stays and reset_damping is added. supply_step removes
+       the ramp measured before its step.
+     - reset_damping; supply_fc
