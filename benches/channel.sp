@@ -76,5 +76,7 @@ let supply_current = -i(vdd)
 meas tran idle avg supply_current from=$&idle_from to=$&pre_to
 let power_mw = idle*v(vdd)[length(v(vdd))-1]*1e3
 echo "power_mw = $&power_mw"
+let idd_ma = idle*1e3
+echo "idd_ma = $&idd_ma"
 .endc
 .end

@@ -204,7 +204,9 @@ def test_runs_table_names_each_run(tree):
     runs = tables(part(tree, "results"))[1]
     preamp = find(runs, Run="preamp")
     assert preamp["Made by"].startswith(f"signoff run {tree / 'cases' / 'preamp.toml'}, ")
-    assert re.search(r", \d{4}-\d\d-\d\d \d\d:\d\d UTC$", preamp["Made by"])
+    commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short=10", "HEAD"],
+                            capture_output=True, text=True, check=True).stdout.strip()
+    assert re.search(rf", \d{{4}}-\d\d-\d\d \d\d:\d\d UTC, commit {commit}$", preamp["Made by"])
     assert preamp["Result"] == "verdict OPEN (signoff 1.6c)"
     assert find(runs, Run="core")["Result"] == "verdict PASS (signoff 1.6c)"
     assert find(runs, Run="model")["Made by"] == "make model, 2026-12-24"
@@ -511,3 +513,131 @@ def test_missing_pending_fails(tree):
 def test_pending_without_reason_fails(tree):
     edit(tree, "pending", lambda text: text + "model_fault\n")
     assert_fails(tree, run(tree), "no reason")
+
+
+# ---------------------------------------------------------------
+# Time between resets, detector table, areas and README
+# ---------------------------------------------------------------
+
+def test_reset_table_known(tree):
+    result = run(tree)
+    assert result.returncode == 0, result.stderr
+    (rows,) = tables(part(tree, "resets"))
+    # (3 % fall charge - 40 fC) * 12 fC gain, over the drift
+    typ = find(rows, Corner="typ")
+    assert (typ["Room for drift (mV)"], typ["Time between resets (us)"]) == ("145", "3545")
+    slow = find(rows, Corner="slow")
+    assert (slow["Room for drift (mV)"], slow["Time between resets (us)"]) == ("89.9", "999")
+    assert find(rows, Corner="fast")["Time between resets (us)"] == "2742"
+    assert find(rows, Corner="hot")["Time between resets (us)"] == "1185"
+    assert find(rows, Corner="cold")["Time between resets (us)"] == "failed"
+
+
+def test_reset_table_beyond_the_sweep(tree):
+    edit(tree, "records/dynamic_range.csv",
+         replace('fast,extracted,3,176.5,2.21,"make model, 2026-12-24",ok',
+                 'fast,extracted,3,,2.21,"make model, 2026-12-24","beyond the sweep, above 260 fC"'))
+    assert run(tree).returncode == 0
+    row = find(tables(part(tree, "resets"))[0], Corner="fast")
+    # the largest extracted charge of the sweep, 260 fC, as a lower bound
+    assert row["Room for drift (mV)"] == "more than 486"
+    assert row["Time between resets (us)"] == "more than 4420"
+
+
+def test_reset_table_follows_the_drift(tree):
+    edit(tree, "signoff/preamp/spec/values.csv", replace("drift,typ,0.041,", "drift,typ,0.082,"))
+    assert run(tree).returncode == 0
+    assert find(tables(part(tree, "resets"))[0], Corner="typ")["Time between resets (us)"] == "1773"
+
+
+@pytest.mark.parametrize("change, words", [
+    (drop_lines(r"^drift,"), "linearity.ramp_mv_us"),
+    (drop_lines(r"^drift,hot,"), "no drift on In at hot"),
+    (replace("drift,typ,0.041,", "drift,typ,0,"), "not positive"),
+    (replace("drift,typ,0.041,", "drift,typ,-0.041,"), "not positive"),
+])
+def test_bad_drift_fails(tree, change, words):
+    edit(tree, "signoff/preamp/spec/values.csv", change)
+    assert_fails(tree, run(tree), words)
+
+
+def test_missing_reset_fall_fails(tree):
+    edit(tree, "records/dynamic_range.csv", drop_lines(r"^slow,extracted,3,"))
+    assert_fails(tree, run(tree), "lacks slow")
+
+
+def test_detector_table_known(tree):
+    assert run(tree).returncode == 0
+    (rows,) = tables(part(tree, "detector"))
+    # A0 * Cf in pF
+    assert [find(rows, Corner=corner)["A0*Cf (pF)"] for corner in ("typ", "slow", "fast", "cold", "hot")] == \
+        ["280", "246", "317", "282", "274"]
+    typ = find(rows, Corner="typ")
+    assert (typ["10 pF"], typ["200 pF"]) == ("2.35", "1.42")
+    hot = find(rows, Corner="hot")
+    assert (hot["10 pF"], hot["200 pF"]) == ("2.57", "")
+
+
+@pytest.mark.parametrize("change, words", [
+    (drop_lines(r"^\w+,cf,"), "no fitted cf"),
+    (lambda text: re.sub(r"(,cf,[^,]*),fF,", r"\1,nF,", text), "nF"),
+])
+def test_bad_feedback_capacitance_fails(tree, change, words):
+    edit(tree, "records/params.csv", change)
+    assert_fails(tree, run(tree), words)
+
+
+def test_detector_table_needs_extracted_gain(tree):
+    edit(tree, "records/cdet_sweep.csv", drop_lines(r"gain_mv_fc,[^,]*,[^,]*,extracted,"))
+    assert_fails(tree, run(tree), "no extracted gain in the detector sweep")
+
+
+def test_area_table_known(tree):
+    assert run(tree).returncode == 0
+    (rows,) = tables(part(tree, "areas"))
+    assert rows == [{"Cell": "preamp\\_core", "Area (um2)": "5824", "Run": "core"}]
+
+
+def test_no_area_fails(tree):
+    report = tree / "cases" / "signoff" / "core" / "report.json"
+    data = json.loads(report.read_text())
+    del data["figures"]
+    report.write_text(json.dumps(data))
+    assert_fails(tree, run(tree), "area")
+
+
+def run_readme(tree, text):
+    readme = tree / "README.md"
+    readme.write_text(text)
+    cases = tree / "cases"
+    command = [sys.executable, str(SCRIPT),
+               "--configs", str(cases / "preamp.toml"), str(cases / "core.toml"),
+               "--runs", str(cases / "signoff"), "--records", str(cases / "records"),
+               "--steps", str(cases / "steps"), "--pending", str(cases / "pending"),
+               "--out", str(tree / "out"), "--readme", str(readme)]
+    return subprocess.run(command, capture_output=True, text=True, cwd=ROOT), readme
+
+
+def test_readme_block_is_rewritten(tree):
+    text = "# Title\n\nBefore.\n\n<!-- begin results -->\nold table\n<!-- end results -->\n\nAfter.\n"
+    result, readme = run_readme(tree, text)
+    assert result.returncode == 0, result.stderr
+    written = readme.read_text()
+    assert written.startswith("# Title\n\nBefore.\n\n<!-- begin results -->\n")
+    assert written.endswith("<!-- end results -->\n\nAfter.\n")
+    assert "old table" not in written
+    row = next(line for line in written.splitlines() if line.startswith("| Charge gain, 12 fC, 50 pF, BW=00 |"))
+    cells = [cell.strip() for cell in row.strip("|").split("|")]
+    assert cells[1:8] == ["mV/fC", "1.6 to 2.4", "2.07", "1.88", "2.24", "1.92", "2.19"]
+    assert any(line.startswith("| preamp | signoff run ") and ", commit " in line for line in written.splitlines())
+
+
+@pytest.mark.parametrize("text", [
+    "# Title\n\nNo block.\n",
+    "<!-- begin results -->\n<!-- end results -->\n<!-- begin results -->\n<!-- end results -->\n",
+    "<!-- begin results -->\nno end\n",
+])
+def test_readme_without_one_block_fails(tree, text):
+    result, readme = run_readme(tree, text)
+    assert_fails(tree, result, "README")
+    assert readme.read_text() == text

@@ -10,6 +10,7 @@ import io
 import json
 import math
 import re
+import subprocess
 import sys
 import tomllib
 from datetime import datetime, timezone
@@ -26,6 +27,7 @@ from PIL import Image, PngImagePlugin  # noqa: E402
 from dynamic_range import number  # noqa: E402
 
 COMMAND = "make datasheet (tools/datasheet.py)"
+ROOT = Path(__file__).resolve().parent.parent
 CORE = "preamp_core"
 VIEWS = ("model", "extracted")
 
@@ -34,6 +36,7 @@ PARAM_COLUMNS = ("corner", "parameter", "value", "unit", "run")
 CDET_COLUMNS = ("corner", "cdet_pf", "quantity", "value", "unit", "view", "run")
 CHARGE_COLUMNS = ("corner", "q_fc", "quantity", "value", "unit", "view", "run")
 RANGE_COLUMNS = ("corner", "view", "fall_pct", "q_fc", "run", "status")
+RANGE_GAIN_COLUMN = "gain_12fc_mv_fc"
 STEP_COLUMNS = ("time_ns", "out_mv")
 
 CORNER_WHERE = re.compile(r"^(\w+)$")
@@ -46,6 +49,14 @@ EXTRACTED_CORE = re.compile(rf"^\* {CORE}, extracted\b", re.M)
 DETECTOR_PF = 50.0
 REFERENCE_FC = 12.0
 LINEAR_RANGE_FC = (2.0, 40.0)
+
+# Time between resets: the drift on In may use the range between the top of
+# the linear range and the charge where the gain has fallen this far.
+DRIFT_FIGURE = "linearity.ramp_mv_us"
+RESET_FALL_PCT = 3.0
+
+README_BEGIN = "<!-- begin results -->"
+README_END = "<!-- end results -->"
 
 LABELS = {
     "charge_gain":       "Charge gain, 12 fC, 50 pF, BW=00",
@@ -269,16 +280,42 @@ def read_run(folder, config):
         raise ValueError(f"{folder} is from a run on other sources ({', '.join(changed)}): "
                          f"rerun signoff run {config['path']}")
 
+    figures = report.get("figures", {})
+    if not isinstance(figures, dict):
+        raise ValueError(f"{report_path}: figures is not a table")
     date = datetime.fromtimestamp(values_path.stat().st_mtime, timezone.utc)
     return {
         "name": config["name"],
         "config": config,
         "folder": folder,
         "measured": measured,
+        "figures": figures,
         "verdict": report["verdict"],
         "version": report.get("version", ""),
         "date": date.strftime("%Y-%m-%d %H:%M UTC"),
+        "commit": source_commit(report["inputs"]),
     }
+
+
+def source_commit(inputs):
+    """The commit of the sources, marked where a run's input differs from it."""
+    def git(*words):
+        try:
+            done = subprocess.run(["git", "-C", str(ROOT), *words], capture_output=True, text=True)
+        except OSError as error:
+            raise ValueError(f"git: {error}") from None
+        if done.returncode != 0:
+            raise ValueError(f"git {words[0]}: {done.stderr.strip() or 'failed'}")
+        return done.stdout
+
+    commit = git("rev-parse", "--short=10", "HEAD").strip()
+    sources = [Path(name).resolve() for name in inputs if not name.startswith("build/")]
+    inside = [str(path) for path in sources if path.is_relative_to(ROOT)]
+    if inside and git("status", "--porcelain", "--", *inside).strip():
+        return f"{commit} with local changes"
+    if len(inside) < len(sources):
+        return f"{commit} with inputs outside the repository"
+    return commit
 
 
 def view_of(run, name):
@@ -364,6 +401,17 @@ def read_range(path):
         if line["corner"] in entry:
             raise ValueError(f"{place}: a second {line['fall_pct']} % fall at {line['corner']}")
         entry[line["corner"]] = (cell, line["run"])
+    return table
+
+
+def read_range_values(path):
+    """Charge and 12 fC gain at each gain fall, by (fall, view, corner)."""
+    table = {}
+    for place, line in read_table(path, (*RANGE_COLUMNS, RANGE_GAIN_COLUMN)):
+        key = (number(line["fall_pct"], place), line["view"], line["corner"])
+        status = line["status"]
+        charge = number(line["q_fc"], place) if status == "ok" else None
+        table[key] = (charge, number(line[RANGE_GAIN_COLUMN], place), status)
     return table
 
 
@@ -479,6 +527,7 @@ def collect(args):
             raise ValueError(f"{records / name} is missing: run make model first")
     params = read_params(records / "params.csv")
     ranges = read_range(records / "dynamic_range.csv")
+    range_values = read_range_values(records / "dynamic_range.csv")
     for (fall, view), entry in ranges.items():
         if missing := [corner for corner in corners if corner not in entry]:
             raise ValueError(f"{records / 'dynamic_range.csv'}: {fall:g} % fall of the {view} lacks {', '.join(missing)}")
@@ -516,6 +565,7 @@ def collect(args):
         "noise": noise,
         "params": params,
         "ranges": ranges,
+        "range_values": range_values,
         "cdet": cdet,
         "cdet_units": cdet_units,
         "charge": charge,
@@ -643,7 +693,8 @@ def runs_rows(data):
     rows = []
     for run in data["runs"]:
         version = f" (signoff {run['version']})" if run["version"] else ""
-        rows.append([run["name"], f"signoff run {run['config']['path']}, {run['date']}", f"verdict {run['verdict']}{version}"])
+        rows.append([run["name"], f"signoff run {run['config']['path']}, {run['date']}, commit {run['commit']}",
+                     f"verdict {run['verdict']}{version}"])
     for text, key in model_keys.items():
         rows.append([key, rst_text(text), "records in model/records"])
     return rows
@@ -717,6 +768,111 @@ def pending_lines(data):
     return [f"* {rst_text(reason[0].upper() + reason[1:])} (``{key}``)." for key, reason in data["pending"]]
 
 
+def row_of_figure(run, figure):
+    names = [name for name, entry in run["config"]["rows"].items()
+             if entry.get("figure") == figure and not entry.get("samples") and name in run["measured"]]
+    if not names:
+        raise ValueError(f"{run['config']['path']}: no measured row holds {figure}")
+    return run["measured"][names[0]]
+
+
+def reset_rows(data):
+    """Drift on In and the longest time between resets at each corner."""
+    drift = row_of_figure(data["runs"][0], DRIFT_FIGURE)
+    charges = [charge for (corner, quantity, view), points in data["charge"].items()
+               if view == "extracted" for charge, _ in points]
+    sweep_end = max(charges) if charges else None
+    low, high = LINEAR_RANGE_FC
+    rows = []
+    for corner in data["corners"]:
+        if corner not in drift["corners"]:
+            raise ValueError(f"no drift on In at {corner}")
+        rate = drift["corners"][corner]
+        if not rate > 0:
+            raise ValueError(f"drift on In at {corner} is not positive: {rate!r}")
+        key = (RESET_FALL_PCT, "extracted", corner)
+        if key not in data["range_values"]:
+            raise ValueError(f"no {RESET_FALL_PCT:g} % gain fall of the extracted channel at {corner}")
+        charge, gain, status = data["range_values"][key]
+        if status.startswith("failed"):
+            rows.append([corner, format_value(rate), "failed", "failed"])
+            continue
+        prefix = ""
+        if charge is None:
+            if sweep_end is None:
+                raise ValueError(f"{RESET_FALL_PCT:g} % fall at {corner} is beyond a sweep with no extracted points")
+            charge, prefix = sweep_end, "more than "
+        headroom = (charge - high) * gain
+        if not headroom > 0:
+            rows.append([corner, format_value(rate), format_value(headroom), "0"])
+            continue
+        rows.append([corner, format_value(rate), prefix + format_value(headroom),
+                     prefix + format_value(headroom / rate)])
+    return rows
+
+
+def detector_rows(data):
+    """Gain of the extracted channel against the strip, with A0*Cf at each corner."""
+    for parameter in ("a0", "cf"):
+        if parameter not in data["params"]:
+            raise ValueError(f"no fitted {parameter} in the model's parameters")
+    scale = {"fF": 1e-3, "pF": 1.0}.get(data["params"]["cf"]["unit"])
+    if scale is None:
+        raise ValueError(f"cf in {data['params']['cf']['unit']!r}, expected fF or pF")
+    points = sorted({at for (corner, quantity, view), series in data["cdet"].items()
+                     if quantity == "gain_mv_fc" and view == "extracted" for at, _ in series})
+    if not points:
+        raise ValueError("no extracted gain in the detector sweep")
+    rows = []
+    for corner in data["corners"]:
+        a0 = data["params"]["a0"]["values"][corner][0]
+        cf = data["params"]["cf"]["values"][corner][0] * scale
+        series = dict(data["cdet"].get((corner, "gain_mv_fc", "extracted"), []))
+        cells = [format_value(series[at][0]) if at in series else "" for at in points]
+        rows.append([corner, format_value(a0 * cf), *cells])
+    return [f"{at:g} pF" for at in points], rows
+
+
+def area_rows(data):
+    rows, seen = [], set()
+    for run in data["runs"]:
+        for name, value in run["figures"].items():
+            if not name.endswith(".area_um2"):
+                continue
+            cell = name[:-len(".area_um2")]
+            if cell in seen:
+                continue
+            seen.add(cell)
+            rows.append([rst_text(cell), f"{float(value):.0f}", run["name"]])
+    if not rows:
+        raise ValueError("no run gives a cell's area")
+    return rows
+
+
+def readme_text(data, text):
+    """README with its results block replaced by the sign-off table."""
+    if text.count(README_BEGIN) != 1 or text.count(README_END) != 1:
+        raise ValueError(f"README needs one {README_BEGIN!r} and one {README_END!r} line")
+    head, rest = text.split(README_BEGIN, 1)
+    _, tail = rest.split(README_END, 1)
+
+    def line(cells):
+        return "| " + " | ".join(cell.replace("|", "\\|") for cell in cells) + " |"
+
+    header = ["Figure", "Unit", "Limit", *data["corners"], "View", "Run"]
+    lines = [README_BEGIN,
+             f"<!-- generated by {COMMAND}; do not edit -->",
+             "",
+             line(header),
+             "|" + "---|" * len(header)]
+    lines += [line(row) for row in results_rows(data)]
+    lines += ["", "The runs named in the table are listed below.", "",
+              line(["Run", "Made by", "Result"]), "|---|---|---|"]
+    lines += [line(row) for row in runs_rows(data)]
+    lines += ["", README_END]
+    return head + "\n".join(lines) + tail
+
+
 def results_text(data):
     corners = data["corners"]
     noise_corners, noise = noise_rows(data)
@@ -758,6 +914,25 @@ def results_text(data):
         *simple_table(["Gain fall", "View", *corners, "Run"], range_rows(data)),
         "",
         ".. end range",
+        "",
+        ".. begin resets",
+        "",
+        *simple_table(["Corner", "Drift on In (mV/us)", "Room for drift (mV)", "Time between resets (us)"],
+                      reset_rows(data)),
+        "",
+        ".. end resets",
+        "",
+        ".. begin detector",
+        "",
+        *simple_table(["Corner", "A0*Cf (pF)", *detector_rows(data)[0]], detector_rows(data)[1]),
+        "",
+        ".. end detector",
+        "",
+        ".. begin areas",
+        "",
+        *simple_table(["Cell", "Area (um2)", "Run"], area_rows(data)),
+        "",
+        ".. end areas",
         "",
         ".. begin pending",
         "",
@@ -878,12 +1053,14 @@ def main(argv=None):
     parser.add_argument("--steps", default="build/model/steps", help="folder of the step waveforms, CORNER_VIEW.csv")
     parser.add_argument("--pending", default="signoff/pending", help="open items list")
     parser.add_argument("--out", default="doc", help="folder for datasheet_results.rst and the PNGs")
+    parser.add_argument("--readme", help="README whose results block is rewritten")
     args = parser.parse_args(argv)
 
     # Everything is read and checked before the first file is written.
     try:
         data = collect(args)
         results = results_text(data)
+        readme = readme_text(data, Path(args.readme).read_text()) if args.readme else None
     except (OSError, ValueError, KeyError) as error:
         print(f"datasheet.py: error: {error}", file=sys.stderr)
         return 1
@@ -896,6 +1073,9 @@ def main(argv=None):
     (out / "datasheet_results.rst").write_text(results)
     for name in ("datasheet_results.rst", "datasheet_step.png", "datasheet_cdet.png", "datasheet_charge.png"):
         print(f"datasheet.py: wrote {out / name}")
+    if readme is not None:
+        Path(args.readme).write_text(readme)
+        print(f"datasheet.py: wrote {args.readme}")
     return 0
 
 

@@ -37,3 +37,10 @@ figure = "startup.ready_us"
 max = 1000
 unit = "us"
 samples = 4
+
+[[spec]]
+name = "drift"
+figure = "linearity.ramp_mv_us"
+unit = "mV/us"
+stretch = true
+about = "reported: drift of Out from leakage on In with reset open"
