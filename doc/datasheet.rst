@@ -29,7 +29,8 @@ original's output follower and baseline servo are not carried over, and the
 baseline has no trim.
 
 Two control bits add 100 fF (bw0) and 200 fF (bw1) to Out through NMOS
-switches and slow the rise by up to about 15 %.
+switches and slow the rise by up to about 15 %. A setting is written
+BW=b1b0, with bw1 first, so BW=01 adds 100 fF and BW=10 adds 200 fF.
 
 2. Pins
 =======
@@ -53,10 +54,10 @@ vss     supply      Ground and substrate
 3. Block diagram
 ================
 
-The channel is made of three leaf blocks. preamp_core holds the input
-amplifier (preamp_amp) and the feedback capacitor with its reset gate
-(preamp_fb), and is the only block that is drawn. The testbench around the
-channel is shown as well.
+The channel is made of three leaf blocks, each drawn in a layout of its own
+and placed in the channel's layout. preamp_core holds the input amplifier
+(preamp_amp) and the feedback capacitor with its reset gate (preamp_fb).
+The testbench around the channel is shown as well.
 
 ::
 
@@ -165,10 +166,11 @@ its run in its bottom line.
 
    Charge gain against charge up to 260 fC at 50 pF, from ``make model``.
    Lines are the model, points the channel with its extracted core. The
-   dotted line marks 40 fC, the end of the linear range. At 2 fC the
-   extracted points read 0.4 to 1.6 % above their 12 fC value, while the
-   linearity row, taken by its own testbench, stays at or below 0.71 %. The
-   cause of that difference was not examined.
+   dotted line marks 40 fC, the end of the linear range. The sweep reads
+   the tran testbench's gain, which does not remove the leakage ramp on
+   In. The ramp adds about 0.6 us times the drift to every step, which
+   weighs most at 2 fC, so the small-charge points read above their 12 fC
+   value. The linearity row removes the ramp.
 
 The dynamic range has a single polarity, because Out moves up from the
 baseline toward the PMOS side. The table below gives the charge in fC at which the gain has
@@ -210,7 +212,32 @@ figure.
    :start-after: .. begin noise
    :end-before: .. end noise
 
-8. Start-up
+8. Detector capacitance and time between resets
+===============================================
+
+The charge gain is (1/Cf)·T/(1+T), with the loop gain T = A0·Cf/Ct, so the
+channel behaves as if the strip saw an input capacitance of A0·Cf. The table
+below gives A0·Cf from the model's fitted parameters and the gain of the
+channel with its extracted layout against the strip, both from
+``make model``.
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin detector
+   :end-before: .. end detector
+
+With reset open, the input device's gate current and junction leakage on In
+integrate on Cf, and Out drifts upward. The drift uses the room between the
+top of the linear range (40 fC) and the charge at which the gain has fallen
+3 %. The longest time between resets is that room over the drift, so that a
+40 fC signal arriving just before the next reset still meets the linearity
+row. The drift is the linearity testbench's largest ramp (row drift of the
+sign-off run), and the room comes from the charge sweep of ``make model``.
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin resets
+   :end-before: .. end resets
+
+9. Start-up
 ===========
 
 The bias generator has a static start-up circuit that senses a cascoded copy
@@ -222,21 +249,58 @@ with reset held, and reports the worst time from the start of the ramp until
 Out stays within 1 mV of its final level (row "Ready after a supply ramp"
 above, limit 1 ms). The testbench limits the time step to 0.2 us, because
 without that limit a step could jump over the start-up kick (design notes,
-section 16).
+section 16), and tightens the truncation tolerance where the reference
+turns on (design notes, section 27).
 
-9. Mismatch
-===========
+10. Mismatch
+============
 
-Mismatch is simulated with 30 fixed-seed samples at the typical corner. The
-baseline has no trim, so its spread is reported as a standard deviation
-without a limit. The other rows must hold in every sample, and the table
-gives the least and greatest value of the samples.
+Mismatch is simulated with 30 fixed-seed samples at the typical corner, and
+the start-up and function rows also at the cold corner, where the reference
+starts slowest. The baseline has no trim, so its spread is reported as a
+standard deviation without a limit. The other rows must hold in every
+sample, and the table gives the least and greatest value of the samples.
 
 .. include:: datasheet_results.rst
    :start-after: .. begin mismatch
    :end-before: .. end mismatch
 
-10. Open items
+11. Layout
+==========
+
+Every block is drawn by a Magic Tcl script of its own from the kit's device
+generators, and the channel's script places and wires the three blocks. The
+area of each drawn cell, from the sign-off runs, is listed below. The bias
+generator is shared by the channels of a multi-channel chip, so its area is
+not per channel.
+
+.. include:: datasheet_results.rst
+   :start-after: .. begin areas
+   :end-before: .. end areas
+
+12. Not covered
+===============
+
+The items below are outside what the sign-off runs show.
+
+* Noise is an estimate from .noise with reset open. ngspice has no periodic
+  noise analysis, and the reset switch's kTC noise at release is not in the
+  ENC.
+* The model's bandwidth capacitors, reset conductance and lower clip are
+  fitted at every corner but are not compared with the transistors in a
+  transient.
+* The detector is an ideal capacitor with the test chip's injection
+  divider. Strip leakage current, its shot noise and the strip's series
+  resistance are not simulated.
+* Mismatch is run at typical and, for start-up and function, at cold. The
+  other corners are run without mismatch.
+* The crossings outside the locked corners were run once outside CI
+  (design notes, section 17), on the sizes of that revision.
+* The supply step is a 10 mV step on vdd alone. Substrate noise and
+  coupling between channels of an array are not simulated.
+* Antenna rules are not run on the layouts.
+
+13. Open items
 ==============
 
 The items below are not done yet. They are listed in the sign-off's pending
