@@ -44,6 +44,10 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 	    layout/preamp_core.tcl </dev/null
 	test -s build/layout/preamp_core.gds
+	rm -f build/layout/preamp_bias.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	    layout/preamp_bias.tcl </dev/null
+	test -s build/layout/preamp_bias.gds
 
 # Magic's netlist is taken with the reduced one switched off. Identical
 # fingers then become one instance with m and floating resistor bodies join

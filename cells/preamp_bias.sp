@@ -87,10 +87,13 @@ xst2  vdd    senseb vbncr  vss  sg13_lv_nmos w=1u    l=1u   ng=1
 * xm4 (about 2 nA) drops about 6 mV across the resistor, and rset was chosen
 * with it included.
 xrf1  vbpr   vbp    vdd    rppd  w=0.5u l=5200u
-xcf1a vbp    vdd    cap_cmim w=80u l=80u
-xcf1b vbp    vdd    cap_cmim w=80u l=80u
-xcf1c vbp    vdd    cap_cmim w=80u l=80u
-xcf1d vbp    vdd    cap_cmim w=80u l=80u
+* six units, because the kit's rules allow at most 5625 um2 in one MIM
+xcf1a vbp    vdd    cap_cmim w=65.3u l=65.3u
+xcf1b vbp    vdd    cap_cmim w=65.3u l=65.3u
+xcf1c vbp    vdd    cap_cmim w=65.3u l=65.3u
+xcf1d vbp    vdd    cap_cmim w=65.3u l=65.3u
+xcf1e vbp    vdd    cap_cmim w=65.3u l=65.3u
+xcf1f vbp    vdd    cap_cmim w=65.3u l=65.3u
 
 * cascode gate
 * 8.8 Mohm and 12 pF, 120 us (1.76 kHz in the fast corner). Returned to vdd

@@ -214,7 +214,7 @@ and their counterparts are listed below.
        section 9).
    * - CB2, 100 pF
      - capacitor on the load's gate line
-     - xrf1 with xcf1a to xcf1d (vbp), xrf2 with xcf2a and xcf2b (vbpc),
+     - xrf1 with xcf1a to xcf1f (vbp), xrf2 with xcf2a and xcf2b (vbpc),
        xrf3 with xcf3 (vbnc)
      - RC low-pass filters with poles below 2 kHz. A capacitor alone left
        the mirrored reference noise in band (design notes, section 6).
