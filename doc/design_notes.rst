@@ -526,3 +526,66 @@ Fix: above 50 pF the top of the flatness window falls as 50 pF over the
 strip (250 kHz at 200 pF), and the gain is still read at 100 kHz. At 50 pF
 and below the check is unchanged, and the CI ENC at typical stays 1481 e.
 The rerun of make model gave every ENC point (3505 to 4386 e at 200 pF).
+
+26. Filter MIM over the kit's largest size
+==========================================
+
+The first drawing of the bias placed the four 80 um MIMs of the vbp filter as
+the schematic had them. The kit's DRC deck refused all four (MIM.g, at most
+5625 um2 in one MIM device), and Magic's generator also clips a cap_cmim to
+30 um unless its limits are lifted.
+
+Fix: the vbp filter capacitor is six units of 65.3 um, 38.67 pF against
+38.64 pF for the four 80 um units, so the 102 us time constant of note 6
+stands. The drawing script lifts the generator's 30 um limit, and the deck's
+limit is met by every unit.
+
+27. Kit traps in the bias drawing
+=================================
+
+The first runs of the bias configuration met four traps of the kit's
+generators, each fixed in layout/preamp_bias.tcl.
+
+* LVS found no rhigh and three rppd in the layout, because Magic writes
+  rhigh without nSD (7/0) and its GDS then reads back as rppd. nSD is added
+  with EXTBlock after Magic has written the GDS, over the poly of xrf2 and
+  xrf3 only.
+* The resistor generator puts Via1 and Metal2 on every end contact by
+  default, and on 0.5 um segments that Metal2 is under its minimum area
+  (237 of M2.d). The segments are drawn without vias and joined in Metal1.
+* The start-up sink xn6 (0.15 um by 20 um) had its gate contacts joined in
+  Metal1 from end to end by the generator, 0.15 um from its dogbone drain and
+  source pads (M1.b). Its gate contacts now cover the middle half of the gate
+  and are not joined, and the gate is tapped over the middle.
+* The diode of xn5, drawn as Metal1 from its drain up to its gate strip,
+  left a notch under the minimum width (M1.a). Drain and gate now meet on
+  the vbncr bus line.
+
+28. Start-up lines shorted to the cascode drains
+================================================
+
+The first LVS run of the bias that counted every device right still found
+nd and sense as one net. The Metal4 line from the gate of xnb (nd) rose to
+its bus line 0.22 um beside the line that brings the drain of xp6c (sense)
+down to its own, and the two overlapped over the bus band. No DRC rule
+flags two lines that overlap, so LVS alone caught it.
+
+Fix: the start-up row is placed after the PMOS rows, and each of its devices
+moves right until every Metal4 line it sends up stays 0.9 um from every PMOS
+line that comes down at least as far.
+
+29. Reduced bias extraction refused
+===================================
+
+Through tools/reduce_extraction.py the bias netlist held 705.5 fF of the
+1802 fF that Magic extracts, under the half that signoff requires, so no
+testbench ran on it. Magic leaves the body of each of the 130 resistor
+segments as a node of its own, coupled mostly to the n-well (vdd) or the
+substrate (vss) under it. Tying those nodes to that neighbour turns their
+capacitance into capacitance from a net to itself, which the reduction
+drops.
+
+Fix: the bias configuration simulates Magic's own netlist. The bias
+testbench is one operating point, which takes seconds on it (4 s at typical,
+14 s at cold, `signoff sim`). Note that a channel netlist reduced the same
+way loses this capacitance as well.

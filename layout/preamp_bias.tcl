@@ -359,13 +359,13 @@ set x $x_dev
 set row1 {}
 foreach {name gate extra} {
         dn1  bottom {viasrc 0 viadrn 0}
-        xn2  top    {viasrc +45 viadrn -45}
+        xn2  top    {viasrc +20 viadrn 50}
         xn1  top    {viasrc 0 viadrn 50}
-        xn2  top    {viasrc +45 viadrn -45}
+        xn2  top    {viasrc +20 viadrn 50}
         xn1c top    {viasrc 0 viadrn 50}
-        xn2  top    {viasrc +45 viadrn -45}
+        xn2  top    {viasrc +20 viadrn 50}
         xn1  top    {viasrc 0 viadrn 50}
-        xn2  top    {viasrc +45 viadrn -45}
+        xn2  top    {viasrc +20 viadrn 50}
         dn1  bottom {viasrc 0 viadrn 0}} {
     set dev [mos $name $x $y1 $gate [llength $row1] $extra]
     lappend row1 [list $name $dev]
@@ -416,7 +416,7 @@ foreach {name cascode} {dp1 dpc xp6 xp6c xp1 xpc1 xp2 xpc2 xp5 "" dp1 dpc} tag {
     } elseif {$name eq "xp5"} {
         set unit($tag) [mos xp5 $x $y_p1 bottom "" {viasrc 0 viadrn 0}]
     } else {
-        set unit($tag) [mos $name $x $y_p1 bottom "" {viasrc 0 viadrn -45}]
+        set unit($tag) [mos $name $x $y_p1 bottom "" {viasrc 0 viadrn 50}]
     }
     if {$cascode ne ""} {
         set x_cas [expr {$x - [pitch $cascode]}]
@@ -522,23 +522,26 @@ tie $part(xpb) [expr {$y_nt + 0.43}]
 tie $part(xpi) [expr {$y_nt + 0.43}]
 
 # ---- xn1 and xn2 ------------------------------------------------------------
+# Both drain straps cross the middle half of the row, where xn1 and xn2 have
+# Via1 on their drains as the input device has. xn2 also has Via1 on the
+# lowest fifth of its sources, for rset.
 set h1 0.6
-set y_rset [expr {$y1 + 2.5}]
-set y_x    [expr {$y1 + 5.0}]
-set y_y    [expr {$y1 + 7.5}]
+set y_rset [expr {$y1 + 1.1}]
+set y_y    [expr {$y1 + 3.5}]
+set y_x    [expr {$y1 + 6.5}]
 set first1 [lindex $row1 1 1]
 set last1  [lindex $row1 end-1 1]
 foreach item $row1 {
     lassign $item name dev
     if {$name eq "xn2"} {
-        strap $dev 1 $y_rset $h1
+        strap $dev 1 $y_rset 0.45
         strap $dev 0 $y_y $h1
     } elseif {$name ne "dn1"} {
         strap $dev 0 $y_x $h1
     }
     if {$name ne "dn1"} { reach $dev [col $first1 0] }
 }
-rect m3 [expr {$c_rset - 0.3}] [expr {$y_rset - $h1}] [expr {[last $last1] + 0.3}] [expr {$y_rset + $h1}]
+rect m3 [expr {$c_rset - 0.3}] [expr {$y_rset - 0.45}] [expr {[last $last1] + 0.3}] [expr {$y_rset + 0.45}]
 rect m3 [expr {[col $first1 0] - 0.3}] [expr {$y_x - $h1}] [expr {[last $last1] + 0.3}] [expr {$y_x + $h1}]
 rect m3 [expr {[col $first1 0] - 0.3}] [expr {$y_y - $h1}] [expr {[last $last1] + 0.3}] [expr {$y_y + $h1}]
 reach $first1 $c_nd
@@ -678,7 +681,7 @@ set x_br [expr {$x_b + $side3 - 0.5}]
 foreach net {vdd senseb sense vbncr nd} {
     rect m3 $x_bl [expr {$bus($net) - 0.3}] $x_br [expr {$bus($net) + 0.3}]
 }
-trunk $c_rset [expr {$y_rset - $h1}] $y_edge [list $y_rset $h1]
+trunk $c_rset $y_rset $y_edge [list $y_rset 0.45]
 trunk $c_nd [strip $first1] $bus(nd) [list $y2_nd $h2 $bus(nd) 0.3]
 trunk $c_vbpr $y2_vbpr $bus(vbpr) [list $y2_vbpr $h2 $bus(vbpr) 0.3]
 

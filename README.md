@@ -134,6 +134,62 @@ typical it gave the same rise time as the flat extraction (34.40 ns, design
 notes, section 19) at about a tenth of the run time, and signoff checks that
 it matches the schematic.
 
+The bias generator (preamp_bias) is drawn by `layout/preamp_bias.tcl` and
+signed off alone by `signoff/bias.toml`. It is 331.9 um by 143.0 um, nearly
+all of it filter MIM. xcf2a and xcf2b stand on the left, xcf3 in the middle
+under the transistors, and the six xcf1 units in two rows on the right. Each
+filter resistor lies under its own capacitors. xrf1 and xrf2 are drawn in
+n-wells tied to the vdd bottom plates above them, so their bodies are vdd as
+in the schematic, and xrf3 lies over the substrate under the vss plate of
+xcf3. The top plates are the filtered lines. The ports are placed as the
+table below gives, for the assembly of the channel.
+
+| Port | Layer | Place |
+|---|---|---|
+| vbpc | Metal4 | bottom edge, x = 20.73 um, 0.6 um wide |
+| vbnc | Metal4 | bottom edge, x = 110.42 um, 0.6 um wide |
+| vbp | Metal4 | bottom edge, x = 183.67 um, 0.6 um wide |
+| rset | Metal4 | top edge, x = 69.2 um, 0.6 um wide |
+| vdd | Metal3 | rail along the top edge, y = 141.0 to 143.0 um |
+| vss | Metal3 | rail along the bottom edge, y = 0 to 2.0 um |
+
+The input transconductance is set by ratios that cross from the bias to the
+core, so the replicas are drawn as the core draws the devices that they
+copy. xn1 and xn2 are fingers of 10 um by 0.13 um, the input device's, with
+vertical gates contacted at the top, drains on Via1 over the middle half of
+each column and a Metal3 strap, and each xn1 source tied down to the
+substrate tie below in Metal1, exactly as in the input device's rows. xn2
+adds Via1 on the lowest fifth of its sources for rset. The 45 fingers form
+one row of dummy, 10 xn2, 1 xn1, 10 xn2, 3 xn1, 10 xn2, 1 xn1, 10 xn2 and
+dummy, symmetric about its centre, so both devices share one centroid.
+xn3 and xn4 (7 um by 0.3 um) form a row of dummy, 4, 1, 4 and dummy centred
+over it. The PMOS units xp6, xp1, xp2 and the quarter unit xp5 are fingers of
+5 um by 2 um, those of the load xm4, in one row between two dummies, with
+their gates on a joined strip at the bottom and their sources tied to the
+n-well tie as xm4's are. Their cascodes (5 um by 0.3 um, the fingers of xm3)
+stand each above its own unit between two dummies. Note that the core's
+fingers share diffusion with their neighbours along rows of 20 to 100,
+whereas each group in the bias has a diffusion of its own, 0.24 um from the
+next, so the fingers at the ends of a group are the only ones that differ in
+their surroundings.
+
+The figures below come from `signoff run signoff/bias.toml` on this
+revision. The bias testbench feeds a copy of the input device, diode
+connected, from vbp and vbpc through copies of xm4 and xm3.
+
+| Check | Result |
+|---|---|
+| Area | 47462 um2 |
+| DRC, kit deck | 0 errors |
+| LVS | match |
+| LU.b and wide-metal spacing, `layout/rules.py` | 0 and 0 violations |
+| Input device copy's gm, Rset 4.22 kohm | 16.88 mS typ, 16.23 mS hot, 17.00 mS cold (limit 14 to 19 mS) |
+| Capacitance from vbp to vss, Magic's extraction | 26.2 fF |
+
+The bias is simulated from Magic's own netlist. Its reduced netlist loses
+the capacitance of the resistor bodies and fails signoff's check (design
+notes, section 29), while the bias testbench is a single operating point.
+
 ## 4. Model
 
 `model/preamp.va` is a Verilog-A model of the channel, compiled by OpenVAF.
