@@ -535,10 +535,11 @@ the schematic had them. The kit's DRC deck refused all four (MIM.g, at most
 5625 um2 in one MIM device), and Magic's generator also clips a cap_cmim to
 30 um unless its limits are lifted.
 
-Fix: the vbp filter capacitor is six units of 65.3 um, 38.67 pF against
-38.64 pF for the four 80 um units, so the 102 us time constant of note 6
-stands. The drawing script lifts the generator's 30 um limit, and the deck's
-limit is met by every unit.
+Fix: the vbp filter capacitor is six units of 65.3 um. With the area and
+edge values of the kit's generator (1.5 fF/um2 and 0.19 fF/um) that is
+38.67 pF against 38.64 pF for the four 80 um units, so the 102 us time
+constant of note 6 stands. The drawing script lifts the generator's 30 um
+limit, and every unit meets the deck's.
 
 27. Kit traps in the bias drawing
 =================================

@@ -262,6 +262,17 @@ proc outlet {x foot y_pin y_plate} {
     rect m4 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] $y_pin
 }
 
+# Bottom plates joined in Metal5 and top plates in TopMetal1 across the
+# 1 um gap between two capacitors, which runs along y or along x.
+proc bridge {x y across} {
+    set a [expr {$across eq "x" ? 1.5 : 2.0}]
+    set b [expr {$across eq "x" ? 2.0 : 1.5}]
+    rect m5 [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
+    set a [expr {$across eq "x" ? 2.5 : 2.0}]
+    set b [expr {$across eq "x" ? 2.0 : 2.5}]
+    rect m6 [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
+}
+
 proc cap {cell name x y} {
     global size
     place $cell cap_cmim [dict create w [dict get $size($name) w] l [dict get $size($name) l] \
@@ -271,10 +282,11 @@ proc cap {cell name x y} {
 # ---- floorplan --------------------------------------------------------------
 # Three columns of filter capacitors stand on a vss rail and under a vdd
 # rail: xcf2a and xcf2b on the left, xcf3 under the transistors in the
-# middle, and the six xcf1 units in two rows on the right. Each filter resistor lies
-# under its own capacitors, xrf1 and xrf2 in an n-well tied to the vdd
-# bottom plates above them, xrf3 over the substrate under the vss plate of
-# xcf3. The filtered lines leave on the bottom edge, rset on the top edge.
+# middle, and the six xcf1 units in two rows on the right. Each filter
+# resistor lies under its own capacitors, xrf1 and xrf2 in an n-well tied to
+# the vdd bottom plates above them, xrf3 over the substrate under the vss
+# plate of xcf3. The filtered lines leave on the bottom edge, rset on the
+# top edge.
 load preamp_bias_build
 box values 0 0 0 0
 
@@ -302,15 +314,7 @@ cap dev_xcf3  xcf3 $x_c3 $y_cap
 set y_c3top [expr {$y_cap + $side3}]
 set y_c2top [expr {$y_cap + 2 * $side2 + 1.0}]
 
-# bottom plates joined across the 1 um gaps, top plates in TopMetal1
-proc bridge {x y across} {
-    set a [expr {$across eq "x" ? 1.5 : 2.0}]
-    set b [expr {$across eq "x" ? 2.0 : 1.5}]
-    rect m5 [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
-    set a [expr {$across eq "x" ? 2.5 : 2.0}]
-    set b [expr {$across eq "x" ? 2.0 : 2.5}]
-    rect m6 [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
-}
+# plates joined across the gaps
 for {set i 0} {$i < 3} {incr i} {
     set x [expr {$x_c1 + $i * ($side1 + 1.0)}]
     bridge [expr {$x + $side1 / 2.0}] [expr {$y_cap + $side1 + 0.5}] y
@@ -350,7 +354,6 @@ set c_vbncr [expr {$x_b + 4.0}]
 set x_dev   [expr {$x_b + 5.5}]
 set x_vss   [expr {$x_b + $side3 - 5.0}]
 set y_t0    [expr {$y_c3top + $gap}]
-set dummy_extra {viasrc 0 viadrn 0}
 
 # xn1 and xn2: one row of 10 um fingers, xn1 in three groups placed
 # symmetrically among four of xn2, a dummy at each end
@@ -392,15 +395,13 @@ foreach {name gate extra} {
     set x [expr {[dict get $dev right] + 0.24}]
 }
 set y_t2 [expr {$y2 + $w2 + 0.94}]
-
 set y3 [expr {$y_t2 + 1.6}]
 
-# bus band, Metal3, one line a net
+# bus band over the start-up row, Metal3, one line a net
+set order {vdd senseb sense vbncr nd vbpr vbpcr}
 set y_band [expr {$y3 + 10 + 2.0}]
-set k 0
-foreach net {vdd senseb sense vbncr nd vbpr vbpcr} {
-    set bus($net) [expr {$y_band + 0.5 + $k}]
-    incr k
+foreach net $order {
+    set bus($net) [expr {$y_band + 0.5 + [lsearch $order $net]}]
 }
 set y_nw [expr {$y_band + 8.0}]
 
@@ -428,7 +429,6 @@ foreach {name cascode} {dp1 dpc xp6 xp6c xp1 xpc1 xp2 xpc2 xp5 "" dp1 dpc} tag {
     }
     set x [expr {[dict get $unit($tag) right] + 0.24}]
 }
-set x_pr [expr {$x - 0.24}]
 
 # xpb beside the cascodes, its top in line with theirs so that one strip
 # carries vbpcr; xpi beside the units
@@ -444,7 +444,6 @@ set x_vdd [expr {$x_nw2 - 1.5}]
 # lines rise to the bus band where those of the PMOS rows come down, so each
 # device is moved right until its lines clear every PMOS line that reaches
 # as low as they reach high.
-set order {vdd senseb sense vbncr nd vbpr vbpcr}
 set taken [list [mid $unit(1) 0] vbpr [col $unit(5) 0] vbncr $x_vbpcr vbpcr \
     [col $part(xpi) 0] senseb [expr {[last $part(xpi)] + 0.9}] sense $x_vdd vdd \
     [col $casc(6) 0] sense [col $casc(1) 0] nd [col $casc(2) 0] vbpr]
