@@ -11,7 +11,8 @@ rset  rset 0    4.22k
 
 * input branch copy
 * The input device is diode-connected, so it takes the load's current at the
-* gate voltage that carries it.
+* gate voltage that carries it. The aux stage's load on vbp (xmia) draws gate
+* current only and is left out.
 xload n2   vbp  vdd  vdd  sg13_lv_pmos w=200u  l=2u   ng=40
 xcasc gin  vbpc n2   vdd  sg13_lv_pmos w=200u  l=0.3u ng=40
 vsense gin gd   0
