@@ -42,11 +42,13 @@ signoff: extract
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout:
-	rm -f build/layout/preamp_core.gds build/layout/preamp_bw.gds
+	rm -f build/layout/preamp_core.gds build/layout/preamp_bw.gds build/layout/preamp.gds
 	$(MAGIC) layout/preamp_core.tcl </dev/null
 	test -s build/layout/preamp_core.gds
 	$(MAGIC) layout/preamp_bw.tcl </dev/null
 	test -s build/layout/preamp_bw.gds
+	$(MAGIC) layout/preamp.tcl </dev/null
+	test -s build/layout/preamp.gds
 
 # Magic's netlist is taken with the reduced one switched off. Identical
 # fingers then become one instance with m and floating resistor bodies join

@@ -1,0 +1,164 @@
+# -----------------------------------------------------------------------------
+# preamp.tcl  Layout of the channel from its three drawn blocks
+# -----------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set out  $root/build/layout
+file mkdir $out
+
+# ---- drawing helpers --------------------------------------------------------
+proc um {value} { format %.3f [expr {round($value * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Metal pads first, cuts last, so that no pad paints over a cut.
+proc stack {x y from to} {
+    for {set level $from} {$level <= $to} {incr level} {
+        set half [expr {$level == 6 ? 0.85 : ($level == 5 && $to == 6 ? 0.45 : 0.23)}]
+        rect m$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        set half [expr {$level == 5 ? 0.35 : 0.13}]
+        rect via$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+proc pin {name layer x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# Bounding box and labels of a block's GDS, read with KLayout: a dict with
+# bbox {x1 y1 x2 y2} and one {layer x y} for each label.
+set gds_reader {
+import sys
+import klayout.db as db
+layers = {8: "m1", 10: "m2", 30: "m3", 50: "m4", 67: "m5", 126: "m6", 134: "m7"}
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+box = top.dbbox()
+print("bbox {%g %g %g %g}" % (box.left, box.bottom, box.right, box.top))
+for index in layout.layer_indexes():
+    info = layout.get_info(index)
+    for shape in top.shapes(index).each(db.Shapes.STexts):
+        text = shape.dtext
+        print("%s {%s %g %g}" % (text.string, layers.get(info.layer, "?"), text.x, text.y))
+}
+proc block {name} {
+    global out gds_reader
+    set found [exec python3 - $out/$name.gds << $gds_reader]
+    set info [dict create]
+    foreach {key value} $found { dict set info $key $value }
+    return $info
+}
+
+proc at {info name} {
+    if {![dict exists $info $name]} { error "no label $name in the block" }
+    lrange [dict get $info $name] 1 2
+}
+
+# ---- blocks -----------------------------------------------------------------
+# The blocks are read as they were written, so their layers (EXTBlock on the
+# core's resistor among them) pass through unchanged.
+gds readonly true
+gds read $out/preamp_core.gds
+gds read $out/preamp_bw.gds
+
+set core [block preamp_core]
+set bw   [block preamp_bw]
+lassign [dict get $core bbox] core_x1 core_y1 core_x2 core_y2
+lassign [dict get $bw bbox] bw_x1 bw_y1 bw_x2 bw_y2
+
+load preamp
+box values 0 0 0 0
+getcell preamp_core child 0 0 parent 0 0
+
+# The bandwidth block stands left of the core's Out capacitor, its Out bar
+# level with that capacitor's top plate and its vss tie above rstb's entry.
+set x_bw [expr {-4.5 - $bw_x2}]
+set y_bw 44.0
+getcell preamp_bw child 0 0 parent [um $x_bw] [um $y_bw]
+set x_left [expr {$x_bw + $bw_x1}]
+
+proc moved {point} {
+    global x_bw y_bw
+    lassign $point x y
+    list [expr {$x + $x_bw}] [expr {$y + $y_bw}]
+}
+
+# ---- core edges used by the assembly ----------------------------------------
+# These pieces of preamp_core reach its left edge (layout/preamp_core.tcl):
+# the n-tap row under the PMOS reset devices (vdd), the p-tap row under the
+# reset gate (vss), the top plate of the Out capacitor (TopMetal1) and the top
+# plate of Cf (In, TopMetal1).
+set vdd_row {50.30 51.16}
+set vss_row {36.56 36.86}
+set out_plate_x 2.0
+set in_level 8.1
+
+# ---- Out --------------------------------------------------------------------
+lassign [moved [at $bw out]] x y_out
+rect m6 [expr {$x - 0.85}] [expr {$y_out - 0.85}] $out_plate_x [expr {$y_out + 0.85}]
+
+# ---- supplies ---------------------------------------------------------------
+# vdd: the block's n-tap bar joined to the core's n-tap row at its left edge
+lassign [moved [at $bw vdd]] x y
+set x_vdd -1.0
+rect m1 $x [expr {$y - 0.43}] [expr {$x_vdd + 0.4}] [expr {$y + 0.43}]
+rect m1 [expr {$x_vdd - 0.4}] [lindex $vdd_row 0] [expr {$x_vdd + 0.4}] [expr {$y + 0.43}]
+rect m1 [expr {$x_vdd - 0.4}] [lindex $vdd_row 0] 0.6 [lindex $vdd_row 1]
+set pin_vdd [list $x_vdd [expr {$y - 0.43}]]
+
+# vss: the block's p-tap bar down to the core's p-tap row
+lassign [moved [at $bw vss]] x y
+set x_vss -3.0
+rect m1 $x [expr {$y - 0.15}] [expr {$x_vss + 0.3}] [expr {$y + 0.15}]
+rect m1 [expr {$x_vss - 0.3}] [lindex $vss_row 0] [expr {$x_vss + 0.3}] [expr {$y + 0.15}]
+rect m1 [expr {$x_vss - 0.3}] [lindex $vss_row 0] 0.6 [lindex $vss_row 1]
+set pin_vss [list $x_vss [expr {([lindex $vss_row 0] + $y) / 2.0}]]
+
+# ---- controls and In --------------------------------------------------------
+# All inputs enter from the left edge: In in TopMetal1 from Cf's plate at the
+# foot, rstb in Metal2 under the bandwidth block, bw0 and bw1 in Metal4.
+rect m6 $x_left [expr {$in_level - 0.85}] $out_plate_x [expr {$in_level + 0.85}]
+
+lassign [at $core rstb] x y
+rect m2 $x_left [expr {$y - 0.23}] $x [expr {$y + 0.23}]
+
+foreach bit {bw0 bw1} {
+    lassign [moved [at $bw $bit]] x y
+    rect m4 $x_left [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
+    set pin_$bit [list [expr {$x_left + 0.15}] $y]
+}
+
+# ---- bias lines -------------------------------------------------------------
+# vbpc and vbp leave the core upward in Metal2 and vbnc in Metal4, all away
+# from In, which ends in the lower half of the core.
+set y_exit [expr {$core_y2 + 1.5}]
+lassign [at $core vbpc] x y
+rect m2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $y_exit
+lassign [at $core vbnc] x y
+rect m4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] $y_exit
+lassign [at $core vbp] x y
+rect m2 [expr {$x - 0.23}] $y [expr {$x + 0.23}] $y_exit
+
+# ---- ports in the subcircuit's order ----------------------------------------
+pin in   m6 [expr {$x_left + 0.85}] $in_level
+pin out  m6 [expr {$out_plate_x - 3.0}] $y_out
+pin rstb m2 [expr {$x_left + 0.23}] [lindex [at $core rstb] 1]
+pin bw0  m4 {*}$pin_bw0
+pin bw1  m4 {*}$pin_bw1
+pin vdd  m1 {*}$pin_vdd
+pin vss  m1 {*}$pin_vss
+cd $out
+save preamp
+gds write preamp.gds
+quit -noprompt
