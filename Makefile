@@ -16,7 +16,7 @@ bw0 := $(shell echo $(BW) | cut -c2)
 .PHONY: tran noise margins test signoff layout extract model datasheet clean
 
 # ---- simulation -------------------------------------------------------------
-# The core is simulated from its drawn layout, so each run builds it first.
+# The channel is simulated from its drawn layout, so each run builds it first.
 tran: extract
 	signoff sim $(CONFIG) tran --corner $(CORNER) --at q=$(Q) --at cdet=$(CDET) \
 	    --at bw0=$(bw0) --at bw1=$(bw1)
@@ -53,10 +53,15 @@ layout:
 # Magic's netlist is taken with the reduced one switched off. Identical
 # fingers then become one instance with m and floating resistor bodies join
 # their neighbour, so every testbench runs at schematic speed.
+# The core keeps its own reduced netlist for signoff/core.toml. The channel's
+# serves every testbench of signoff/preamp.toml.
 extract: layout
 	signoff extract signoff/core.toml preamp_core -D reduced=""
 	$(PYTHON) tools/reduce_extraction.py build/extracted/preamp_core.spice \
 	    build/extracted/preamp_core_reduced.spice
+	signoff extract signoff/preamp.toml preamp -D reduced=""
+	$(PYTHON) tools/reduce_extraction.py build/extracted/preamp.spice \
+	    build/extracted/preamp_reduced.spice
 
 # ---- model and datasheet ----------------------------------------------------
 # The sweeps of detector capacitance and charge at every corner, on the model

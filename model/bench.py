@@ -60,8 +60,10 @@ def step_deck(charge, model, osdi):
         text = re.sub(r"(?m)^(xdut .*) preamp$", r"\1 preamp_model", text)
         text = text.replace(".control\n", f".control\npre_osdi {osdi}\n", 1)
     else:
-        text = text.replace(".include cells/preamp.sp",
-                            ".include header.spice\n.include cells.spice\n.include cells/preamp.sp")
+        # cells.spice holds the channel as signoff supplies it (the extracted
+        # layout, or the schematic with --schematic). A copy of cells/preamp.sp
+        # after it would replace the extraction with the schematic.
+        text = text.replace(".include cells/preamp.sp", ".include header.spice\n.include cells.spice")
     view = "model" if model else "transistors"
     return text.replace("\n.endc", f"\nwrdata step_{view}_{charge}.txt v(out)\n.endc", 1)
 

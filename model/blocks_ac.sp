@@ -4,7 +4,6 @@ blocks_ac: baseline, supply current and two-port admittances of the channel
 * -----------------------------------------------------------------------------
 .include header.spice
 .include cells.spice
-.include cells/preamp.sp
 
 * channel, no load on Out
 vdd   vdd  0    {vdd}

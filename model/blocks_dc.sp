@@ -4,7 +4,6 @@ blocks_dc: open-loop DC transfer and reset conductance of the channel
 * -----------------------------------------------------------------------------
 .include header.spice
 .include cells.spice
-.include cells/preamp.sp
 .include base.spice
 
 vdd   vdd  0    {vdd}

@@ -49,7 +49,7 @@ WINDOW_NS = (-20.0, 500.0)
 
 POINT_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?: (?P<at>[^:]+))?: (?P<text>.*)$")
 FIGURE_PAIR = re.compile(r"^(\w+)=(\S+)$")
-EXTRACTED_CORE = re.compile(r"^\* preamp_core, extracted\b", re.M)
+EXTRACTED_CORE = re.compile(r"^\* preamp(_core)?, extracted\b", re.M)
 
 PARAM_COLUMNS = ("corner", "parameter", "value", "unit", "run")
 CDET_COLUMNS = ("corner", "cdet_pf", "quantity", "value", "unit", "view", "run", "status")
