@@ -141,8 +141,10 @@ length in um, with the original's multiplier in front.
    * - M20, M18 and M19
      - BW1 transmission gate and a 20/10 NMOS gate capacitor (as the
        garbled line reads)
-     - xc1 (preamp_bw), MIM 11.5 um square, 200 fF, grounded by xn1, 4/0.13
-     - As for BW0.
+     - xc1a and xc1b (preamp_bw), two MIMs of 8.1 um square, 200 fF,
+       each grounded by its own switch (xn1a, xn1b), 2/0.13
+     - As for BW0. Bit 1 is two copies of bit 0's capacitor and switch, so
+       the drawn bits keep 1:2.
 
 3. Bias circuit
 ===============
