@@ -42,11 +42,14 @@ signoff: extract
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout:
-	rm -f build/layout/preamp_core.gds build/layout/preamp_bw.gds build/layout/preamp.gds
+	rm -f build/layout/preamp_core.gds build/layout/preamp_bw.gds build/layout/preamp_bias.gds \
+	    build/layout/preamp.gds
 	$(MAGIC) layout/preamp_core.tcl </dev/null
 	test -s build/layout/preamp_core.gds
 	$(MAGIC) layout/preamp_bw.tcl </dev/null
 	test -s build/layout/preamp_bw.gds
+	$(MAGIC) layout/preamp_bias.tcl </dev/null
+	test -s build/layout/preamp_bias.gds
 	$(MAGIC) layout/preamp.tcl </dev/null
 	test -s build/layout/preamp.gds
 
