@@ -71,11 +71,14 @@ proc at {info name} {
 gds readonly true
 gds read $out/preamp_core.gds
 gds read $out/preamp_bw.gds
+gds read $out/preamp_bias.gds
 
 set core [block preamp_core]
 set bw   [block preamp_bw]
+set bias [block preamp_bias]
 lassign [dict get $core bbox] core_x1 core_y1 core_x2 core_y2
 lassign [dict get $bw bbox] bw_x1 bw_y1 bw_x2 bw_y2
+lassign [dict get $bias bbox] bias_x1 bias_y1 bias_x2 bias_y2
 
 load preamp
 box values 0 0 0 0
@@ -88,9 +91,22 @@ set y_bw 44.0
 getcell preamp_bw child 0 0 parent [um $x_bw] [um $y_bw]
 set x_left [expr {$x_bw + $bw_x1}]
 
-proc moved {point} {
-    global x_bw y_bw
+# The bias generator stands over the core, unrotated like the core, so its
+# replicas of xm1 and of the load unit keep their fingers in the same
+# direction. vbpc's pin is placed straight over the core's, so the longest
+# run is vbp's, in the lower of two tracks under the bias's vss rail.
+set y_track_vbp  [expr {$core_y2 + 2.0}]
+set y_track_vbnc [expr {$core_y2 + 5.0}]
+set y_bias       [expr {$core_y2 + 8.0 - $bias_y1}]
+set x_bias [expr {[lindex [at $core vbpc] 0] - [lindex [at $bias vbpc] 0]}]
+getcell preamp_bias child 0 0 parent [um $x_bias] [um $y_bias]
+
+proc moved {point {block bw}} {
+    global x_bw y_bw x_bias y_bias
     lassign $point x y
+    if {$block eq "bias"} {
+        return [list [expr {$x + $x_bias}] [expr {$y + $y_bias}]]
+    }
     list [expr {$x + $x_bw}] [expr {$y + $y_bw}]
 }
 
@@ -109,26 +125,42 @@ lassign [moved [at $bw out]] x y_out
 rect m6 [expr {$x - 0.85}] [expr {$y_out - 0.85}] $out_plate_x [expr {$y_out + 0.85}]
 
 # ---- supplies ---------------------------------------------------------------
+# Two spines in Metal3 rise in the gap between the bandwidth block and the
+# core: vss to the bias's lower rail, vdd past the bias's left edge to its
+# upper rail. vdd is the outer one, so the vss branch onto the lower rail
+# crosses nothing.
+set x_vdd -3.5
+set x_vss -1.5
+set y_vss_rail [expr {[lindex [moved [at $bias vss] bias] 1]}]
+set y_vdd_rail [expr {[lindex [moved [at $bias vdd] bias] 1]}]
+set x_bias_left [expr {$x_bias + $bias_x1}]
+
 # vdd: the block's n-tap bar joined to the core's n-tap row at its left edge
 lassign [moved [at $bw vdd]] x y
-set x_vdd -1.0
 rect m1 $x [expr {$y - 0.43}] [expr {$x_vdd + 0.4}] [expr {$y + 0.43}]
 rect m1 [expr {$x_vdd - 0.4}] [lindex $vdd_row 0] [expr {$x_vdd + 0.4}] [expr {$y + 0.43}]
 rect m1 [expr {$x_vdd - 0.4}] [lindex $vdd_row 0] 0.6 [lindex $vdd_row 1]
 set pin_vdd [list $x_vdd [expr {$y - 0.43}]]
+stack $x_vdd $y 1 3
+rect m3 [expr {$x_vdd - 0.5}] $y [expr {$x_vdd + 0.5}] [expr {$y_vdd_rail + 0.5}]
+rect m3 [expr {$x_vdd - 0.5}] [expr {$y_vdd_rail - 0.5}] [expr {$x_bias_left + 2.0}] [expr {$y_vdd_rail + 0.5}]
 
 # vss: the block's p-tap bar down to the core's p-tap row
 lassign [moved [at $bw vss]] x y
-set x_vss -3.0
 rect m1 $x [expr {$y - 0.15}] [expr {$x_vss + 0.3}] [expr {$y + 0.15}]
 rect m1 [expr {$x_vss - 0.3}] [lindex $vss_row 0] [expr {$x_vss + 0.3}] [expr {$y + 0.15}]
 rect m1 [expr {$x_vss - 0.3}] [lindex $vss_row 0] 0.6 [lindex $vss_row 1]
 set pin_vss [list $x_vss [expr {([lindex $vss_row 0] + $y) / 2.0}]]
+stack $x_vss $y 1 3
+rect m3 [expr {$x_vss - 0.5}] $y [expr {$x_vss + 0.5}] [expr {$y_vss_rail + 0.5}]
+rect m3 [expr {$x_vss - 0.5}] [expr {$y_vss_rail - 0.5}] [expr {$x_bias_left + 2.0}] [expr {$y_vss_rail + 0.5}]
 
 # ---- controls and In --------------------------------------------------------
-# All inputs enter from the left edge: In in TopMetal1 from Cf's plate at the
-# foot, rstb in Metal2 under the bandwidth block, bw0 and bw1 in Metal4.
-rect m6 $x_left [expr {$in_level - 0.85}] $out_plate_x [expr {$in_level + 0.85}]
+# All inputs enter from the left: In in TopMetal1 from Cf's plate at the
+# foot, rstb in Metal2 under the bandwidth block, bw0 and bw1 in Metal4. In
+# stops 5 um out of the core, because the pad route is the board's.
+set x_in_pin -5.0
+rect m6 $x_in_pin [expr {$in_level - 0.85}] $out_plate_x [expr {$in_level + 0.85}]
 
 lassign [at $core rstb] x y
 rect m2 $x_left [expr {$y - 0.23}] $x [expr {$y + 0.23}]
@@ -141,21 +173,48 @@ foreach bit {bw0 bw1} {
 
 # ---- bias lines -------------------------------------------------------------
 # vbpc and vbp leave the core upward in Metal2 and vbnc in Metal4, all away
-# from In, which ends in the lower half of the core.
-set y_exit [expr {$core_y2 + 1.5}]
+# from In, which ends in the lower half of the core. Tracks are Metal3 and
+# the rises into the bias's pins Metal4.
+proc rise {x y1 y2} {
+    rect m4 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+}
+
 lassign [at $core vbpc] x y
-rect m2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $y_exit
+lassign [moved [at $bias vbpc] bias] x_pin y_pin
+set y_turn [expr {$y_pin - 1.5}]
+rect m2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $y_turn
+stack $x $y_turn 2 4
+rise $x $y_turn $y_pin
+
 lassign [at $core vbnc] x y
-rect m4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] $y_exit
+lassign [moved [at $bias vbnc] bias] x_pin y_pin
+rise $x $y $y_track_vbnc
+stack $x $y_track_vbnc 3 4
+rect m3 $x [expr {$y_track_vbnc - 0.3}] $x_pin [expr {$y_track_vbnc + 0.3}]
+stack $x_pin $y_track_vbnc 3 4
+rise $x_pin $y_track_vbnc $y_pin
+
 lassign [at $core vbp] x y
-rect m2 [expr {$x - 0.23}] $y [expr {$x + 0.23}] $y_exit
+lassign [moved [at $bias vbp] bias] x_pin y_pin
+rect m2 [expr {$x - 0.23}] $y [expr {$x + 0.23}] $y_track_vbp
+stack $x $y_track_vbp 2 3
+rect m3 $x [expr {$y_track_vbp - 0.3}] $x_pin [expr {$y_track_vbp + 0.3}]
+stack $x_pin $y_track_vbp 3 4
+rise $x_pin $y_track_vbp $y_pin
+
+# rset up through the bias's vdd rail to the top edge
+lassign [moved [at $bias rset] bias] x y
+set y_rset [expr {$y_bias + $bias_y2 + 1.0}]
+rise $x $y $y_rset
+set pin_rset [list $x [expr {$y_rset - 0.3}]]
 
 # ---- ports in the subcircuit's order ----------------------------------------
-pin in   m6 [expr {$x_left + 0.85}] $in_level
+pin in   m6 [expr {$x_in_pin + 0.85}] $in_level
 pin out  m6 [expr {$out_plate_x - 3.0}] $y_out
 pin rstb m2 [expr {$x_left + 0.23}] [lindex [at $core rstb] 1]
 pin bw0  m4 {*}$pin_bw0
 pin bw1  m4 {*}$pin_bw1
+pin rset m4 {*}$pin_rset
 pin vdd  m1 {*}$pin_vdd
 pin vss  m1 {*}$pin_vss
 cd $out
