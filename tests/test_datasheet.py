@@ -231,6 +231,17 @@ def test_schematic_noise_groups(tree):
     assert "Reset and bandwidth switches" in names
 
 
+def test_extracted_channel_noise_groups(tree):
+    for corner in ("typ", "slow", "fast", "cold", "hot"):
+        edit(tree, f"signoff/preamp/spec/noise/{corner}/post.log",
+             lambda text: text.replace("enc_core_e = ", "enc_channel_e = ").replace("enc_switch_e", "unused"))
+    assert run(tree).returncode == 0
+    names = [row["Source (e rms)"] for row in tables(part(tree, "noise"))[0]]
+    assert names[0] == "Channel (amplifier, switches and bias generator)"
+    assert "Bias resistor Rset (board)" in names
+    assert not any("switch" in name.lower() for name in names[1:])
+
+
 def test_mismatch_table_known(tree):
     assert run(tree).returncode == 0
     (rows,) = tables(part(tree, "mismatch"))

@@ -227,6 +227,36 @@ def test_extracted_core_reports_one_core_group(tmp_path):
     assert "enc_input_e" not in values and "enc_load_e" not in values
 
 
+def test_extracted_channel_reports_one_channel_group(tmp_path):
+    # The extracted channel is flat as a whole: every device is numbered
+    # right under xdut, and only the board's Rset is left in bias.
+    dump = variant(tmp_path, edits=[
+        ("n.xdut.xcore.xamp.xm1.", "n.xdut.x17."),
+        ("n.xdut.xcore.xamp.xm4.", "n.xdut.x205."),
+        ("n.xdut.xcore.xamp.xra.", "n.xdut.x3."),
+        ("r.xdut.xcore.xfb.xcf.", "r.xdut.x40."),
+        ("n.xdut.xbw.xn0.", "n.xdut.x9."),
+        ("n.xdut.xbias.xn1.", "n.xdut.x120."),
+    ])
+    values = figures(run(dump))
+    channel = math.hypot(KNOWN_RMS["input"], KNOWN_RMS["load"], KNOWN_RMS["switch"], 5e-5, 1.2e-4)
+    assert_shares(values, {"channel": channel, "bias": 2e-5, "divider": KNOWN_RMS["divider"],
+                           "other": KNOWN_RMS["other"]})
+    for group in ("input", "load", "switch", "core"):
+        assert f"enc_{group}_e" not in values
+
+
+@pytest.mark.parametrize("name, group", [
+    ("n.xdut.x17.nsg13_lv_nmos_idid", "channel"),
+    ("n.xdut.x0.nr1_body thermal noise", "channel"),
+    ("n.xdut.x17a.nsg13_lv_nmos_idid", "other"),
+    ("n.xdut.xmystery.xm9.nsg13_lv_nmos_idid", "other"),
+    ("n.xdut.xcore.x17.nsg13_lv_nmos_idid", "core"),
+])
+def test_only_numbered_devices_under_the_channel_are_flat(name, group):
+    assert noise_sources.group_of(name) == group
+
+
 def test_amplifier_needs_input_and_load_or_core(tmp_path):
     dump = variant(tmp_path, edits=[
         ("n.xdut.xcore.xamp.xm4.", "n.xdut.xcore.xamp_xm4."),

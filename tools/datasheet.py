@@ -83,6 +83,7 @@ NOISE_GROUPS = [
     ("enc_input_e",   "Input device"),
     ("enc_load_e",    "Load and cascodes"),
     ("enc_core_e",    "Core (amplifier and reset switch)"),
+    ("enc_channel_e", "Channel (amplifier, switches and bias generator)"),
     ("enc_divider_e", "Injection divider, 10 ohm"),
     ("enc_bias_e",    "Bias lines"),
     ("enc_switch_e",  "Switches outside the core"),
@@ -90,8 +91,8 @@ NOISE_GROUPS = [
     ("enc_parts_e",   "Quadrature sum"),
     ("enc_e",         "ENC"),
 ]
-NOISE_REQUIRED = ("enc_divider_e", "enc_bias_e", "enc_switch_e", "enc_parts_e", "enc_e")
-NOISE_AMPLIFIER = (("enc_input_e", "enc_load_e"), ("enc_core_e",))
+NOISE_REQUIRED = ("enc_divider_e", "enc_bias_e", "enc_parts_e", "enc_e")
+NOISE_AMPLIFIER = (("enc_input_e", "enc_load_e", "enc_switch_e"), ("enc_core_e", "enc_switch_e"), ("enc_channel_e",))
 
 CORNER_COLOURS = {
     "typ":  "black",
@@ -448,7 +449,8 @@ def noise_table(run, corners):
         if missing:
             raise ValueError(f"{path}: no {', '.join(missing)}")
         if not any(all(name in figures for name in names) for names in NOISE_AMPLIFIER):
-            raise ValueError(f"{path}: no amplifier group (enc_core_e, or enc_input_e and enc_load_e)")
+            raise ValueError(f"{path}: no amplifier group (enc_channel_e, enc_core_e and enc_switch_e, "
+                             "or enc_input_e, enc_load_e and enc_switch_e)")
         # Both files hold the figure as the script printed it, to 0.1 e.
         for name in enc_rows:
             value = run["measured"][name]["corners"].get(corner)
@@ -679,12 +681,15 @@ def format_electrons(value):
 def noise_rows(data):
     corners = list(data["noise"])
     core = all("enc_core_e" in figures for figures in data["noise"].values())
+    channel = all("enc_channel_e" in figures for figures in data["noise"].values())
     rows = []
     for figure, label in NOISE_GROUPS:
         if not any(figure in figures for figures in data["noise"].values()):
             continue
         if figure == "enc_switch_e" and not core:
             label = "Reset and bandwidth switches"
+        if figure == "enc_bias_e" and channel:
+            label = "Bias resistor Rset (board)"
         rows.append([label, *[format_electrons(data["noise"][corner][figure]) if figure in data["noise"][corner] else ""
                               for corner in corners]])
     return corners, rows

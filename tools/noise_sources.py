@@ -28,11 +28,16 @@ GROUPS = [
     ("divider", "rdiv2"),
     ("core",    "xdut.xcore"),
 ]
-REQUIRED = ("switch", "bias", "divider")
-# The schematic core splits into input and load; the extracted core is flat,
-# so its devices all land in core.
-AMPLIFIER = (("input", "load"), ("core",))
-ORDER = ("input", "load") + REQUIRED + ("core", "other")
+# Magic numbers the devices of an extraction, so a numbered instance right
+# under the channel belongs to a flat extraction of the whole channel.
+FLAT_CHANNEL = re.compile(r"^xdut\.x\d+\.")
+REQUIRED = ("bias", "divider")
+# The schematic core splits into input and load; an extracted core is flat,
+# so its devices all land in core. An extracted channel is flat as a whole,
+# so its amplifier, switches and bias generator all land in channel, and
+# bias then holds only the board's Rset.
+AMPLIFIER = (("input", "load", "switch"), ("core", "switch"), ("channel",))
+ORDER = ("input", "load", "switch") + REQUIRED + ("core", "channel", "other")
 
 
 # ---------------------------------------------------------------
@@ -79,7 +84,9 @@ def matches(path, prefix):
 def group_of(name):
     path = instance_path(name)
     found = [(len(prefix), group) for group, prefix in GROUPS if matches(path, prefix)]
-    return max(found)[1] if found else "other"
+    if found:
+        return max(found)[1]
+    return "channel" if FLAT_CHANNEL.match(path) else "other"
 
 
 def group_powers(entries):
@@ -103,7 +110,8 @@ def group_powers(entries):
     if missing:
         raise ValueError(f"no noise entries for group {', '.join(missing)}")
     if not any(all(group in powers for group in groups) for groups in AMPLIFIER):
-        raise ValueError("no noise entries for the amplifier: need input and load, or core")
+        raise ValueError("no noise entries for the amplifier and its switches: "
+                         "need input, load and switch, or core and switch, or channel")
 
     parts = sum(powers.values())
     total = totals[0] ** 2
