@@ -49,7 +49,7 @@ The channel is four leaf blocks, each a hand-written SPICE subcircuit in
 | preamp_bw     | out bw0 bw1 vdd vss                     | 100 fF and 200 fF MIMs switched to ground |
 | preamp_bias   | rset vbp vbpc vbnc vdd vss              | constant-gm beta multiplier, start-up, cascode references, bias filters |
 | preamp_core   | in out rstb vbp vbpc vbnc vdd vss       | preamp_amp and preamp_fb |
-| preamp        | in out rstb bw0 bw1 rset vdd vss        | the channel, with estimated wire loads |
+| preamp        | in out rstb bw0 bw1 rset vdd vss        | the channel: preamp_core, preamp_bw and preamp_bias |
 
 ## 2. Results
 
@@ -190,6 +190,80 @@ The bias is simulated from Magic's own netlist. Its reduced netlist loses
 the capacitance of the resistor bodies and fails signoff's check (design
 notes, section 29), while the bias testbench is a single operating point.
 
+The bandwidth block (preamp_bw) is drawn by `layout/preamp_bw.tcl` and signed
+off alone by `signoff/bw.toml`. Its three 100 fF MIM units stand in one row,
+one unit of bit 0 between the two of bit 1, so a gradient along the row
+cancels in the ratio of the bits. Each unit has its own 2/0.13 switch under
+it, so bit 1 is exactly two copies of bit 0. The four inverters stand at the
+left, NMOS on the vss tie and PMOS under the vdd tie, and Out is a TopMetal1
+bar across the top plates. The figures below come from
+`signoff run signoff/bw.toml` on this revision, on Magic's extraction.
+
+| Check | Result |
+|---|---|
+| Area | 919 um2 |
+| DRC, kit deck | 0 errors |
+| LVS | match, 14 devices |
+| Wiring capacitance | 33.8 fF |
+| LU.b and wide-metal spacing, `layout/rules.py` | 0 and 0 violations |
+| Capacitance added by bit 0 at 1 MHz | 96.9 fF typ, 87.1 fF hot, 106.7 fF cold |
+| Capacitance added by bit 1 at 1 MHz | 192.6 fF typ, 172.9 fF hot, 212.1 fF cold |
+| Ratio of bit 1 to bit 0 | 1.987 typ, 1.986 hot, 1.988 cold (limit 1.9 to 2.1) |
+
+The channel (preamp) is assembled by `layout/preamp.tcl` from the three
+blocks' GDS files, which pass through unchanged. The bias generator stands
+over the core, and the bandwidth block beside the core's Out capacitor, whose
+top plate takes the block's Out bar. vbpc, vbnc and vbp leave the core at its
+top edge and reach the bias in two Metal3 tracks under its vss rail, so no
+bias line comes near In, which ends in the lower half of the core. vdd and
+vss rise to the bias's rails in two Metal3 spines between the bandwidth block
+and the core. In, rstb, bw0 and bw1 enter from the left, and rset leaves the
+top of the bias.
+
+![preamp layout](doc/preamp_layout.png)
+
+The channel's rows run in `signoff/preamp.toml` on its reduced extraction,
+and `signoff/channel.toml` holds the assembly's DRC, LVS and rule script.
+The figures below come from `signoff run signoff/channel.toml` and from
+`make extract` on this revision.
+
+| Check | Result |
+|---|---|
+| Area | 85897 um2 |
+| DRC, kit deck | 0 errors |
+| LVS | match, 62 devices and 8 ports |
+| Wiring capacitance, Magic | 2709 fF |
+| Wiring capacitance kept by `tools/reduce_extraction.py` | 1585 fF (491 fingers as 61 devices, 134 resistor bodies tied) |
+| LU.b and wide-metal spacing, `layout/rules.py` | 0 and 0 violations |
+
+The reduction drops the capacitance of the resistor bodies to the n-well or
+substrate under them, which the kit's resistor models already hold (design
+notes, section 29). Every body of xrf1 and xrf2 joins vdd and every body of
+xrf3 and xra joins vss, each with at least 88 % of its coupling on that net.
+
+### 3.1 Ratios across blocks
+
+The input device's transconductance rests on the bias generator's replicas
+of it (xn1 and xn2), and the load current on the 1:40 mirror from the bias
+unit (xp1, xp2) to xm4. The bias draws its replicas as the core draws the
+devices that they copy (fingers of 10 um by 0.13 um and of 5 um by 2 um, the
+same contacts and straps, dummies at the group ends). The assembly places
+the bias unrotated, so every finger of both ratios has its gate vertical and
+its current along x, as the table below gives for the drawn channel.
+
+| Ratio | Core side | Bias side | Distance between centroids |
+|---|---|---|---|
+| Input device to replicas | xm1, 200 fingers and 4 dummies in two rows, centroid (51.4, 12.3) um | xn1 and xn2, 45 fingers in one common-centroid row, centroid (90.8, 153.9) um | 147 um |
+| Load to mirror unit | xm4 and xmia, 44 fingers, centroid (49.6, 63.5) um | xp6, xp1, xp2 and two dummies, centroid (84.2, 194.6) um | 136 um |
+
+The surroundings differ in one point. The core's fingers share diffusion
+with their neighbours along rows of 20 to 100, while each group in the bias
+has a diffusion of its own, so the bias's end fingers see a different
+diffusion edge. A process gradient also acts over the 140 um between the two
+ends of each ratio. The kit's mismatch model is random only, so neither
+effect is simulated. The bias testbench and the channel's rows check both
+ratios as drawn and extracted.
+
 ## 4. Model
 
 `model/preamp.va` is a Verilog-A model of the channel, compiled by OpenVAF.
@@ -224,8 +298,9 @@ make test
 `make noise CORNER=typ` runs the noise testbench, `make model` and
 `make datasheet` rebuild the model's sweeps and the datasheet, `make margins CORNER=hot`
 prints the stack devices' drain voltages against their saturation voltage on
-the schematic, and `make layout` and `make extract` build the core's GDS and
-its reduced netlist under build/. The sign-off tool that the project needs is
+the schematic, and `make layout` and `make extract` build every block's GDS,
+the channel's, and the reduced netlists of the core and of the channel under
+build/. The sign-off tool that the project needs is
 `signoff`, which is installed on the design machine with ngspice, OpenVAF,
 Magic, KLayout and the IHP SG13G2 PDK. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
