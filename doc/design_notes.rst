@@ -589,3 +589,33 @@ Fix: the bias configuration simulates Magic's own netlist. The bias
 testbench is one operating point, which takes seconds on it (4 s at typical,
 14 s at cold, `signoff sim`). Note that a channel netlist reduced the same
 way loses this capacitance as well.
+
+30. Bandwidth testbench printed no values
+=========================================
+
+The first runs of the bandwidth block's AC testbench (bw_cap, typ,
+``signoff sim`` on the extracted block) printed no capacitance. Each ``ac``
+command opens a plot of its own, and a vector made in one plot is not seen
+from the next, so the angular frequency made before the first analysis and
+the first result were unknown in the later ones. Indexing the one-point AC
+result then stopped ngspice, since it is a scalar.
+
+Fix: each analysis reduces its result to a number at once, and the numbers
+pass to the later analyses as text variables. The testbench then gave 96.9
+and 192.6 fF for bit 0 and bit 1 at typ, a ratio of 1.987.
+
+31. Noise breakdown refused the extracted channel
+=================================================
+
+The first noise run on the extracted channel (typ, ``signoff sim``) measured
+no ENC. The noise testbench itself ran, but its post script
+``tools/noise_sources.py`` stopped with "no noise entries for group switch".
+The channel's extraction is flat, so every device is a numbered instance
+right under xdut, and the groups that the script expects by instance path
+(xdut.xbw, xdut.xcore.xfb, xdut.xbias) were empty.
+
+Fix: a numbered instance right under xdut counts in one group, channel, and
+the switch group is then not required. The board's Rset stays in bias. Any
+other name that no group claims still lands in other. The rerun gave
+1481.3 e at typ, of which 1396 e is the channel and 489 e the injection
+divider.
