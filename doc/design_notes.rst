@@ -627,7 +627,7 @@ testbench is one operating point, which takes seconds on it (4 s at typical,
 14 s at cold, `signoff sim`). Note that a channel netlist reduced the same
 way loses this capacitance as well.
 
-30. Bandwidth testbench printed no values
+32. Bandwidth testbench printed no values
 =========================================
 
 The first runs of the bandwidth block's AC testbench (bw_cap, typ,
@@ -641,7 +641,7 @@ Fix: each analysis reduces its result to a number at once, and the numbers
 pass to the later analyses as text variables. The testbench then gave 96.9
 and 192.6 fF for bit 0 and bit 1 at typ, a ratio of 1.987.
 
-31. Noise breakdown refused the extracted channel
+33. Noise breakdown refused the extracted channel
 =================================================
 
 The first noise run on the extracted channel (typ, ``signoff sim``) measured
