@@ -18,18 +18,20 @@ set mos_table {
         xni1   sg13_lv_nmos   0.5     0.13    1     1
         xpi2   sg13_lv_pmos   1       0.13    1     1
         xni2   sg13_lv_nmos   0.5     0.13    1     1
-        xns    sg13_lv_nmos   0.7     0.13    1     1
-        xps    sg13_lv_pmos   1       0.13    1     1
+        xns    sg13_lv_nmos   1.4     0.13    2     1
+        xps    sg13_lv_pmos   2       0.13    2     1
 }
 #       name   w       l       segments
 set res_table {
         xra    1       180     4
+        xrd    0.5     19      1
 }
 #       name   w       l
 set cap_table {
         xcf    16.3    16.3
         xcc    18      18
         xco    20      20
+        xcd    26      26
 }
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -45,7 +47,7 @@ foreach {name model w l ng rows} $mos_table {
     set size($name) [dict create model $model w $finger l $l nf [expr {$ng / $rows}] rows $rows]
 }
 foreach {name w l segments} $res_table {
-    if {$segments % 2} { error "$name: an even number of segments keeps both ends at the foot" }
+    if {$segments > 1 && $segments % 2} { error "$name: an even number of segments keeps both ends at the foot" }
     set size($name) [dict create w $w l [expr {double($l) / $segments}] nx $segments]
 }
 foreach {name w l} $cap_table {
@@ -480,7 +482,7 @@ rect m5 0.5 [expr {$y_bus - 0.5}] [expr {$x_ra + 0.5}] [expr {$y_bus + 0.5}]
 # Each pair has its NMOS under its PMOS. The inverters' gates face each other
 # and are bridged in Metal1, their drains joined in Metal2.
 foreach {n p} {xni1 xpi1 xni2 xpi2 xns xps} {
-    foreach k [expr {$n eq "xns" ? {0 1} : {0}}] {
+    foreach k [expr {$n eq "xns" ? {0 1 2} : {0}}] {
         set x [col $dev($n) $k]
         rect m2 [expr {$x - 0.1}] [expr {[top $dev($n)] - 0.1}] [expr {$x + 0.1}] [expr {$y_rp + 0.1}]
     }
@@ -514,13 +516,39 @@ set x_d2 [col $dev(xni2) 0]
 rect via2 [expr {$x_d2 - 0.1}] [expr {$y_rstn - 0.2}] [expr {$x_d2 + 0.1}] [expr {$y_rstn + 0.2}]
 rect m3 [expr {$x_d2 - 0.3}] [expr {$y_rstn - 0.3}] [expr {$x_tg + 0.23}] [expr {$y_rstn + 0.3}]
 
-# In and Out of the gate
+# In on the outer columns of the gate, the lead node x on the middle one
 set x_gi [col $dev(xns) 0]
 set x_go [col $dev(xns) 1]
-rect via2 [expr {$x_gi - 0.1}] [expr {$y_in - 0.2}] [expr {$x_gi + 0.1}] [expr {$y_in + 0.2}]
+set y_x  [expr {($y_rst + $y_in) / 2.0}]
+foreach x [list $x_gi [col $dev(xns) 2]] {
+    rect via2 [expr {$x - 0.1}] [expr {$y_in - 0.2}] [expr {$x + 0.1}] [expr {$y_in + 0.2}]
+}
 rect m3 [expr {$x_gi - 0.3}] [expr {$y_in - 0.3}] [expr {$x_in + 0.3}] [expr {$y_in + 0.3}]
-rect m2 [expr {$x_go - 0.1}] [expr {$y_bus - 0.23}] [expr {$x_go + 0.6}] [expr {$y_bus + 0.23}]
-stack [expr {$x_go + 0.37}] $y_bus 2 5
+rect via2 [expr {$x_go - 0.1}] [expr {$y_x - 0.2}] [expr {$x_go + 0.1}] [expr {$y_x + 0.2}]
+stack $x_go $y_x 3 6
+
+# ---- reset lead -------------------------------------------------------------
+# xcd and xrd stand left of the In column, outside the core's first outline.
+# xcd's bottom plate joins the Out bus, its top plate reaches x in TopMetal1.
+# xrd runs down from x beside it to a tab on that bottom plate.
+set cd_side [dict get $size(xcd) side]
+set x_rd    -2.5
+set x_cd    [expr {$x_rd - 1.0 - $cd_side}]
+set y_cd    [expr {$y_bus + 0.5 - $cd_side}]
+place dev_xcd cap_cmim [dict create w [dict get $size(xcd) w] l [dict get $size(xcd) l] doports 0] m5 $x_cd $y_cd
+rect m5 [expr {$x_cd + $cd_side - 1.0}] [expr {$y_bus - 0.5}] 0.5 [expr {$y_bus + 0.5}]
+rect m6 [expr {$x_cd + $cd_side - 1.8}] [expr {$y_x - 0.85}] [expr {$x_go + 0.85}] [expr {$y_x + 0.85}]
+
+set lead $size(xrd)
+set rd_top [expr {$y_x + 0.19}]
+set rd_bottom [expr {$rd_top - [dict get $lead l] - 0.86}]
+place dev_xrd rppd [dict create w [dict get $lead w] l [dict get $lead l] nx 1 \
+    guard 0 bar 0 doports 0] pres $x_rd [expr {$rd_bottom + 0.43}]
+set x_rdc [expr {$x_rd + [dict get $lead w] / 2.0}]
+stack $x_rdc $y_x 1 6
+set y_rdf [expr {$rd_bottom + 0.19}]
+stack $x_rdc $y_rdf 1 5
+rect m5 [expr {$x_cd + $cd_side - 1.0}] [expr {$y_rdf - 0.45}] [expr {$x_rdc + 0.45}] [expr {$y_rdf + 0.45}]
 
 # ---- capacitor plates -------------------------------------------------------
 # Cf bottom plate (Out) out to its right and up to the bus, past xcc
