@@ -516,15 +516,18 @@ set x_d2 [col $dev(xni2) 0]
 rect via2 [expr {$x_d2 - 0.1}] [expr {$y_rstn - 0.2}] [expr {$x_d2 + 0.1}] [expr {$y_rstn + 0.2}]
 rect m3 [expr {$x_d2 - 0.3}] [expr {$y_rstn - 0.3}] [expr {$x_tg + 0.23}] [expr {$y_rstn + 0.3}]
 
-# In on the outer columns of the gate, the lead node x on the middle one
-set x_gi [col $dev(xns) 0]
-set x_go [col $dev(xns) 1]
+# In on the middle column of the gate, the lead node x on the outer ones.
+# The shared middle drain keeps In's junction to the PMOS well at that of
+# the one-finger gate, which matters for supply steps.
+set x_gi [col $dev(xns) 1]
+set x_go [col $dev(xns) 0]
 set y_x  [expr {($y_rst + $y_in) / 2.0}]
-foreach x [list $x_gi [col $dev(xns) 2]] {
-    rect via2 [expr {$x - 0.1}] [expr {$y_in - 0.2}] [expr {$x + 0.1}] [expr {$y_in + 0.2}]
-}
+rect via2 [expr {$x_gi - 0.1}] [expr {$y_in - 0.2}] [expr {$x_gi + 0.1}] [expr {$y_in + 0.2}]
 rect m3 [expr {$x_gi - 0.3}] [expr {$y_in - 0.3}] [expr {$x_in + 0.3}] [expr {$y_in + 0.3}]
-rect via2 [expr {$x_go - 0.1}] [expr {$y_x - 0.2}] [expr {$x_go + 0.1}] [expr {$y_x + 0.2}]
+foreach x [list $x_go [col $dev(xns) 2]] {
+    rect via2 [expr {$x - 0.1}] [expr {$y_x - 0.2}] [expr {$x + 0.1}] [expr {$y_x + 0.2}]
+}
+rect m3 [expr {$x_go - 0.23}] [expr {$y_x - 0.23}] [expr {[col $dev(xns) 2] + 0.23}] [expr {$y_x + 0.23}]
 stack $x_go $y_x 3 6
 
 # ---- reset lead -------------------------------------------------------------
