@@ -12,6 +12,8 @@ vdd   vdd  0    {vdd}
 xdut  in   out  rstb bw0  bw1  rset vdd  0    preamp
 rset  rset 0    4.22k
 xcl   out  0    cap_cmim w=14.1u l=14.1u
+* pad route
+xcin  in   0    cap_cmim w=4.2u  l=4.2u
 
 * controls through 1 kohm, 200 ps edges
 vrst  rsts 0    pwl(0 0 2u 0 2.0002u {vdd} 3u {vdd} 3.0002u 0)

@@ -656,3 +656,239 @@ the switch group is then not required. The board's Rset stays in bias. Any
 other name that no group claims still lands in other. The rerun gave
 1481.3 e at typ, of which 1396 e is the channel and 489 e the injection
 divider.
+
+34. Reset loop poorly damped
+============================
+
+With reset held, a 12 fC step into a 10 pF strip rang back by 29.1, 34.9 and
+32.4 % at typ, fast and hot (held testbench, CI run of the signed-off core),
+and after 100 fC into 50 pF Out undershot its baseline by 35 to 36 mV at typ,
+fast and hot and took 120.6 ns to return within 1 mV at cold (recovery
+testbench, extracted core, signoff sim at each corner).
+
+Sweep of the reset gate
+-----------------------
+
+The reset gate's on-resistance was swept in scratch copies of the extracted
+core at fast and cold. Its widths were scaled by k, and for the last rows an
+rppd resistor R was placed behind a gate 32 times wider. Ron is the gate's
+resistance at the operating point with reset held. The ring is the held
+testbench's figure (12 fC), with the strip at 10 pF and at 50 pF, and the
+recovery and undershoot are those of the recovery testbench (100 fC, 50 pF).
+The table lists the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 9 10 10 10 10 10
+
+   * - Corner
+     - k
+     - R kohm
+     - Ron ohm
+     - Ring 10 pF %
+     - Ring 50 pF %
+     - Recovery ns
+     - Undershoot mV
+   * - fast
+     - 0.5
+     - 0
+     - 2919
+     - 29.1
+     - 14.7
+     - 49.3
+     - 38.4
+   * - fast
+     - 1
+     - 0
+     - 1422
+     - 34.9
+     - 6.9
+     - 26.3
+     - 34.7
+   * - fast
+     - 2
+     - 0
+     - 662
+     - 38.0
+     - 0.0
+     - 11.9
+     - 30.7
+   * - fast
+     - 4
+     - 0
+     - 310
+     - 36.1
+     - 0.0
+     - 11.6
+     - 23.9
+   * - fast
+     - 8
+     - 0
+     - 146
+     - 31.2
+     - 0.0
+     - 9.0
+     - 13.1
+   * - fast
+     - 32
+     - 0
+     - 32
+     - 8.7
+     - 0.0
+     - 5.6
+     - 1.2
+   * - fast
+     - 32
+     - 1
+     - 32
+     - 36.9
+     - 2.7
+     - 21.1
+     - 41.1
+   * - fast
+     - 32
+     - 5
+     - 32
+     - 24.6
+     - 17.7
+     - 64.8
+     - 49.9
+   * - fast
+     - 32
+     - 20
+     - 32
+     - 5.7
+     - 15.2
+     - 124.2
+     - 37.5
+   * - cold
+     - 0.5
+     - 0
+     - 46256
+     - 0.5
+     - 2.7
+     - 174.7
+     - 1.1
+   * - cold
+     - 1
+     - 0
+     - 19105
+     - 1.2
+     - 11.5
+     - 120.6
+     - 8.9
+   * - cold
+     - 2
+     - 0
+     - 7703
+     - 11.7
+     - 17.2
+     - 74.4
+     - 19.2
+   * - cold
+     - 4
+     - 0
+     - 3125
+     - 23.7
+     - 15.1
+     - 45.0
+     - 24.1
+   * - cold
+     - 8
+     - 0
+     - 1257
+     - 32.8
+     - 6.2
+     - 26.2
+     - 23.2
+   * - cold
+     - 32
+     - 0
+     - 206
+     - 33.1
+     - 0.0
+     - 11.3
+     - 13.6
+   * - cold
+     - 32
+     - 1
+     - 206
+     - 33.1
+     - 7.0
+     - 26.6
+     - 33.1
+   * - cold
+     - 32
+     - 5
+     - 206
+     - 17.1
+     - 17.5
+     - 73.0
+     - 36.7
+   * - cold
+     - 32
+     - 20
+     - 206
+     - 0.7
+     - 10.8
+     - 114.4
+     - 19.8
+
+At 16 times the width the pedestal at release reached 3.9 mV at fast and
+1.2 mV at cold, and at 8 times 1.4 mV at fast (recovery testbench, Out
+before the charge against the held baseline).
+
+Cause
+-----
+
+With reset held, Out integrates the input device's current on Co and the
+strip integrates the gate's current, so the loop holds two integrators. Only
+Cf adds a zero to it, at 1/(Ron·Cf). Two-pole algebra puts the lowest damping
+near the square root of Cf over Co (about 0.45, at gm·Ron·Cf equal to the
+strip's capacitance) and higher damping at either end of Ron. The sweep shows
+both ends. A large Ron damps the 10 pF strip (1.2 % at 19 kohm) but leaves a
+slow pole at 1/(Ron·Cf), so the return after 100 fC at 50 pF takes 120 ns. A
+small Ron damps the 50 pF strip, but at 10 pF the ring stays at 31 to 38 %
+from 660 down to 150 ohm. There the loop's crossover moves up to the pole at
+n1 (note 18), which the two-pole picture leaves out and which makes the
+measured ring worse than its 20 %. A resistance held constant behind a strong
+gate does not help, because no value from 0.5 to 40 kohm gave both a 10 pF
+ring under 15 % and a return after 100 fC under 100 ns, and the strong gate
+itself would inject several millivolts at release.
+
+Fix
+---
+
+The gate now reaches Out through a lead network, xrd (rppd, 10 kohm) in
+parallel with xcd (MIM, 26 um square, about 1.0 pF). With reset held the loop
+sees Cf plus xcd as its capacitive feedback, which lifts the lowest damping
+of the two-pole picture from about 0.45 to about 0.7 at both strips. Once
+reset opens, the
+node between the gate and the network follows Out, so xcd hangs on Out and
+never on In. The gate was given a second finger of each device, which halves
+its resistance and keeps it below xrd at every corner (7.7 kohm at cold,
+0.66 kohm at fast).
+
+The network was chosen from scratch runs of the recovery testbench at the
+five corners. With the one-finger gate and a 26 um xcd the return at cold
+took 106 ns. A 20 kohm xrd returned in 127 to 136 ns at slow and cold, 5 kohm
+left 9 to 18 mV of undershoot, and a 20 um xcd (0.6 pF) left 6 to 16 mV. The
+held testbench gave at most 0.18 % at the five corners with the chosen sizes.
+
+Results
+-------
+
+The table compares the channel before and after the change, one run of each
+testbench at each corner on the extracted core (signoff sim).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 10 10 10 10 10
+
+   * - Figure
+     - Limit
+     - typ
+     - slow
+     - fast
+     - cold
+     - hot
