@@ -68,7 +68,7 @@ extract: layout
 
 # ---- model and datasheet ----------------------------------------------------
 # The sweeps of detector capacitance and charge at every corner, on the model
-# and on the extracted core, too long for CI. They rewrite model/records/.
+# and on the extracted channel, too long for CI. They rewrite model/records/.
 model: extract
 	$(PYTHON) model/sweep.py
 
@@ -77,13 +77,12 @@ model: extract
 # records are committed, but the step waveforms are not, so a clean clone
 # also runs make model, which remakes both.
 datasheet:
-	if [ ! -s build/signoff/core/spec/values.csv ] || [ ! -s build/signoff/preamp/spec/values.csv ]; then \
-	    $(MAKE) extract; \
-	fi
-	[ -s build/signoff/core/spec/values.csv ] || signoff run signoff/core.toml
-	[ -s build/signoff/preamp/spec/values.csv ] || signoff run signoff/preamp.toml
+	if [ ! -s build/layout/preamp.gds ]; then $(MAKE) extract; fi
+	for config in preamp core bw bias channel; do \
+	    [ -s build/signoff/$$config/spec/values.csv ] || signoff run signoff/$$config.toml || exit 1; \
+	done
 	[ -d build/model/steps ] || $(MAKE) model
-	$(PYTHON) tools/datasheet.py
+	$(PYTHON) tools/datasheet.py --readme README.md
 
 clean:
 	rm -rf build

@@ -20,8 +20,12 @@ xm2   out  g2   n1   vss  sg13_lv_nmos w=400u l=0.3u ng=40
 * margin.
 xma   ga   n1   vss  vss  sg13_lv_nmos w=600u  l=0.2u ng=60
 xmac  g2   vbnc ga   vss  sg13_lv_nmos w=80u  l=0.3u ng=8
-* four units of the bias generator's 5/2 um PMOS
-xmia  g2   vbp  vdd  vdd  sg13_lv_pmos w=20u  l=2u   ng=4
+* The current of four of the bias generator's 5/2 um units, at twice their
+* length. At 1.08 V and -20 C, g2 leaves this device 0.29 V, near its
+* saturation edge, and at 2 um its current rose 0.35 % for a 10 mV supply
+* step, which moved n1 and through the input device's DIBL put 0.29 fC on
+* Out. At 4 um the worst corner is 0.14 fC.
+xmia  g2   vbp  vdd  vdd  sg13_lv_pmos w=40u  l=4u   ng=4
 * Without it the aux loop, with its second pole at n1, oscillated at
 * typical while reset was held.
 xcc   g2   vss  cap_cmim w=18u l=18u

@@ -892,3 +892,41 @@ testbench at each corner on the extracted core (signoff sim).
      - fast
      - cold
      - hot
+
+35. Supply step at cold over its row
+====================================
+
+The first run of supply_step on the whole extracted channel (signoff run of
+signoff/preamp.toml) gave 0.230 fC at cold against the row's 0.2 fC, and
+0.06 to 0.11 fC at the other corners. The schematic gave 0.289 fC at cold
+(signoff sim --schematic), so the fix of note 26, checked then at typ and
+hot only, had never met the row at cold.
+
+Cause: Out moved 0.44 mV down at cold and up by 0.12 to 0.22 mV at the
+other corners, the sum of two paths of opposite sign. In the first, g2 sits
+at 0.787 V at cold, which leaves xmia (5/2 um fingers, near 0.3 V of
+overdrive) 0.29 V, at the edge of saturation. Its current rose by 177 nA,
+0.35 %, for the 10 mV step, n1 rose by 106 uV to pass it through xma, and the
+input device, at minimum length, drew more current through its DIBL, so In
+and Out fell. In the second, vbpc lags the step by about 1 % through the
+gate capacitance of xm3 to Out, and xm3's own output conductance lets n2 lag
+further, so the load's current rises a little and Out rises. Scratch copies
+of the extracted deck with xmia at 2, 3 and 4 um (same W/L) gave at most
+0.230, 0.147 (cold) and 0.141 fC (hot).
+
+Fix: xmia is drawn at 4 um with 10 um fingers, the same current as four
+units. The runs of supply_step at the five corners on the redrawn channel
+(signoff sim) gave 0.113, 0.024, 0.139, 0.060 and 0.147 fC at typ, slow,
+fast, cold and hot. The load path now sets the worst corner.
+
+36. Model transfer's first point off its curve
+==============================================
+
+On the whole extracted channel the model testbench stopped at slow and cold
+with "Out must fall as In rises". The first point of the open-loop DC sweep
+lay 0.08 mV under the second, while every later step fell by 0.03 mV. The
+same first point came back when the sweep was repeated, and with reltol at
+1e-5 or vntol at 1e-9, so it is not a loose tolerance. The later points
+continue from their neighbour and lie on one smooth curve.
+
+Fix: the sweep starts one step early and model/fit.py drops its first point.

@@ -287,7 +287,9 @@ them are listed below.
        After 100 fC at 50 pF, Out undershot by 5 % and recovered in 129 ns
        at cold.
      - serious
-     - The reset loop is damped at its cause (design notes).
+     - The reset gate reaches Out through a lead network, 10 kohm of rppd
+       in parallel with a 1.0 pF MIM, which adds a zero to the held loop,
+       and the gate has two fingers (design note 34).
      - own rows reset_damping (held testbench, at most 15 %) and
        recovery_100fc (recovery testbench, at most 100 ns) at every corner;
        reset_ringing and release_pedestal kept
@@ -351,7 +353,8 @@ and F7) belong to a mode that is not built yet.
        measured ringing falls as the switch resistance rises.
      - serious
      - The switch resistance was swept at fast and cold with 10 and 50 pF
-       strips before the fix was chosen (design notes).
+       strips before the fix was chosen. No resistance met both strips, so
+       the loop is damped by a lead network instead (design note 34).
      - reset_damping, recovery_100fc and release_pedestal at every corner
    * - F5
      - Drawn over the substrate, the vbp filter resistor's body would tie

@@ -11,7 +11,7 @@ set mos_table {
         xm2    sg13_lv_nmos   400     0.3     40    2
         xma    sg13_lv_nmos   600     0.2     60    2
         xmac   sg13_lv_nmos   80      0.3     8     1
-        xmia   sg13_lv_pmos   20      2       4     1
+        xmia   sg13_lv_pmos   40      4       4     1
         xm3    sg13_lv_pmos   200     0.3     40    1
         xm4    sg13_lv_pmos   200     2       40    2
         xpi1   sg13_lv_pmos   1       0.13    1     1

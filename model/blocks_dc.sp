@@ -36,7 +36,10 @@ voutm outm 0    {base - 5m}
 .control
 save outa vdd ina vinp#branch vinm#branch
 op
-let low = v(ina) - 6m
+* The sweep starts one step early: on the extracted channel its first point
+* sat up to 0.08 mV off the curve that the later points trace (slow and cold),
+* and model/fit.py drops it.
+let low = v(ina) - 6m - 2u
 let high = v(ina) + 6m
 let top = v(vdd)
 set low = "$&low"

@@ -305,7 +305,9 @@ def fit(folder):
     params["idd"] = point["idd_a"]
     params["vbw"] = point["vdd_v"] / 2
 
-    transfer = read_columns(folder / "transfer.txt", 2)
+    # The first point of the DC sweep is dropped: blocks_dc.sp starts one
+    # step early because that point is not on the curve of the others.
+    transfer = read_columns(folder / "transfer.txt", 2)[1:]
     params.update(load_law(transfer[:, 0], transfer[:, 1], params["vbase"]))
     reset = read_columns(folder / "reset.txt", 2)
     params.update(reset_switch(reset[:, 0], reset[:, 1]))

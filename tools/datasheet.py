@@ -80,6 +80,18 @@ LABELS = {
     "baseline_spread":   "Baseline, untrimmed",
     "release_pedestal":  "Pedestal at reset release",
     "reset_ringing":     "Swing back with reset held, 10 pF",
+    "reset_damping":     "Swing back with reset held, 10 pF, damped loop",
+    "recovery_100fc":    "Recovery to 1 mV after 100 fC, 50 pF",
+    "supply_fc":         "10 mV supply step as input charge",
+    "model_gain_error":  "Model against transistors, gain at 12 fC",
+    "power_corners":     "Channel and bias power",
+    "supply_current":    "Supply current",
+    "linearity_raw":     "Gain deviation from 12 fC, leakage ramp kept",
+    "drift":             "Drift of Out with reset open",
+    "input_gm":          "Input device copy, gm",
+    "bit_ratio":         "BW bit 1 over bit 0, capacitance",
+    "bit0_cap":          "BW bit 0 capacitance",
+    "bit1_cap":          "BW bit 1 capacitance",
     "startup_mismatch":  "Ready after a supply ramp",
     "function_mismatch": "Out step from power-up, 12 fC",
     "pedestal_mismatch": "Pedestal at reset release",
@@ -1051,7 +1063,8 @@ def plot_charge(data, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet tables and curves from the sign-off runs and the model's records.")
-    parser.add_argument("--configs", nargs="+", default=["signoff/preamp.toml", "signoff/core.toml"],
+    parser.add_argument("--configs", nargs="+", default=["signoff/preamp.toml", "signoff/core.toml", "signoff/bw.toml",
+                                                     "signoff/bias.toml", "signoff/channel.toml"],
                         help="signoff configurations; the channel's first")
     parser.add_argument("--runs", default="build/signoff", help="folder of the signoff runs, one per configuration name")
     parser.add_argument("--records", default="model/records", help="folder of the model's CSV records")

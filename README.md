@@ -53,42 +53,20 @@ The channel is four leaf blocks, each a hand-written SPICE subcircuit in
 
 ## 2. Results
 
-The figures below come from the CI run of this revision (`.ci/run` on a clean
-clone, `signoff run signoff/preamp.toml`), at the five corners of the locked
-limits. The corners are typ (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 60 C), fast
-(ff, 1.32 V, -20 C), cold (ss, 1.08 V, -20 C) and hot (ff, 1.08 V, 60 C), each
-with its own passives. preamp_core is simulated from its extracted layout,
-while preamp_bias and preamp_bw are not drawn and are simulated from their
-schematics, so signoff labels every row "on the schematic". The ENC is an
-estimate from .noise with reset open. Units are those of the limit column,
-and the rise times with the bandwidth bits are in ns.
+The table below is written by `make datasheet` (`tools/datasheet.py`) from
+the values of the sign-off runs under build/signoff and from the model's
+records, and names each run by its date and commit. The corners are typ (tt,
+1.20 V, 27 C), slow (ss, 1.08 V, 60 C), fast (ff, 1.32 V, -20 C), cold (ss,
+1.08 V, -20 C) and hot (ff, 1.08 V, 60 C), each with its own passives; the
+block configurations run typ, hot and cold. The whole channel is drawn, and
+every row of `signoff/preamp.toml` runs on its reduced extraction, so signoff
+labels it "layout". The ENC is an estimate from .noise with reset open. The
+charge gain, rise time and linearity rows at the end are the model's sweeps
+(`make model`); the linearity row of the sign-off run is detrended, and
+linearity_raw gives the same figure with the leakage ramp kept.
 
-| Row | Figure | Limit | typ | slow | fast | cold | hot | Status |
-|---|---|---|---|---|---|---|---|---|
-| charge_gain | Charge gain, 12 fC, 50 pF, BW=00 | 1.6 to 2.4 mV/fC | 2.07 | 1.88 | 2.24 | 1.92 | 2.18 | met, extracted core |
-| rise_time | Rise time 0 to 90 %, 50 pF | at most 45 ns | 35.3 | 34.2 | 34.9 | 32.9 | 38.0 | met, extracted core |
-| enc | ENC at 50 pF, estimate from .noise | at most 2200 e | 1481 | 1563 | 1367 | 1357 | 1602 | met, extracted core |
-| linearity | Gain deviation, 2 to 40 fC | at most 3 % | 0.14 | 0.71 | 0.08 | 0.41 | 0.28 | met, extracted core |
-| reset_recovery | Recovery to 1 mV of baseline | at most 100 ns | 32 | 59 | 14 | 67 | 30 | met, extracted core |
-| power | Channel plus bias, 1.2 V, 27 C | at most 1.2 mW | 0.90 |  |  |  |  | met, extracted core |
-| function_typ | Whole channel from power-up, Out step | 19.2 to 28.8 mV | 24.9 |  |  |  |  | met, extracted core |
-| function | Whole channel from power-up, Out step | 19.2 to 28.8 mV | 24.9 | 22.6 | 26.9 | 23.0 | 26.3 | met, extracted core |
-| stability | Overshoot at 10 pF | at most 5 % | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | met, extracted core |
-| startup | Ready after a supply ramp | at most 1000 us | 568 | 691 | 455 | 693 | 457 | met, extracted core |
-| enc_typ | ENC at typical (stretch) | at most 1800 e | 1481 |  |  |  |  | met, extracted core |
-| supply_gain | Gain change, 1.08 to 1.32 V (stretch) | at most 2 % | 1.88 |  |  |  |  | met, extracted core |
-| rise_bw01 | Rise time, BW=01 (reported) | none | 36.8 | 35.7 | 36.3 | 34.4 | 39.5 | reported |
-| rise_bw10 | Rise time, BW=10 (reported) | none | 38.3 | 37.2 | 37.8 | 35.9 | 41.0 | reported |
-| rise_bw11 | Rise time, BW=11 (reported) | none | 39.8 | 38.7 | 39.3 | 37.4 | 42.5 | reported |
-| baseline_spread | Baseline sigma, 30 mismatch samples (reported) | none | 2.62 mV |  |  |  |  | reported |
-| release_pedestal | Pedestal at reset release (own row) | at most 1.5 mV | 0.16 | 0.19 | 0.05 | 0.22 | 0.02 | met, extracted core |
-| reset_ringing | Swing back with reset held, 10 pF (own row) | at most 45 % | 29.1 | 12.8 | 34.9 | 1.2 | 32.4 | met, extracted core |
-| startup_mismatch | Ready time, 30 samples at typ (own row) | at most 1000 us | 566 to 570 |  |  |  |  | met, extracted core |
-| function_mismatch | Out step, 30 samples at typ (own row) | 19.2 to 28.8 mV | 24.6 to 25.1 |  |  |  |  | met, extracted core |
-| pedestal_mismatch | Pedestal, 30 samples at typ (own row) | at most 1.5 mV | 0.14 to 0.18 |  |  |  |  | met, extracted core |
-| model_rise | Model against transistors, rise time | at most 15 % | 1.26 | 0.12 | 1.39 | 0.51 | 0.42 | met, model and extracted core |
-| model_knee | Model against transistors, gain at 260 fC (own row) | at most 5 % | 0.47 | 0.31 | 1.33 | 0.54 | 0.24 | met, model and extracted core |
-| model_gain | Model's charge gain, 12 fC, 50 pF (own row) | 1.6 to 2.4 mV/fC | 2.07 | 1.86 | 2.23 | 1.91 | 2.17 | met, model |
+<!-- begin results -->
+<!-- end results -->
 
 Both planted circuit faults are caught: the reset gate's PMOS on the wrong
 phase by release_pedestal, and a feedback MIM drawn at the sampling load's
