@@ -214,6 +214,9 @@ def least_squares(residual, start, iterations=200):
     return point
 
 
+KNEE_RISE = 1e-4   # V, least height of the knee over the baseline
+
+
 def load_law(vin, vout, vbase):
     """Knee and clip levels of Out from its open-loop DC transfer against In."""
     vin = np.asarray(vin, dtype=float)
@@ -250,11 +253,16 @@ def load_law(vin, vout, vbase):
     tenth = grid[upper & (ratio < 0.1)]
     if falling.size == 0 or half.size == 0 or tenth.size == 0:
         raise ValueError("the transfer does not reach the upper clip")
-    start = [falling[0], math.log(max(half[0] - falling[0], 0.01)), tenth[0], math.log(0.03)]
+    # The knee is fitted as its height over the baseline, at least KNEE_RISE,
+    # because the model takes a0 as the gain at the baseline. Where the gain
+    # falls slowly from the baseline up (fast corner) a free knee went below
+    # the baseline.
+    start = [math.log(max(falling[0] - vbase - KNEE_RISE, 0.001)), math.log(max(half[0] - falling[0], 0.01)),
+             tenth[0], math.log(0.03)]
 
     def unpack(point):
-        return {"vknee": point[0], "wknee": math.exp(point[1]), "vhi": point[2], "khi": math.exp(point[3]),
-                "vlo": vlo, "klo": klo}
+        return {"vknee": vbase + KNEE_RISE + math.exp(point[0]), "wknee": math.exp(point[1]), "vhi": point[2],
+                "khi": math.exp(point[3]), "vlo": vlo, "klo": klo}
 
     def residual(point):
         return np.log(ratio[upper]) + np.log1p(excess_slope(grid[upper], unpack(point)))

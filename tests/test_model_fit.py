@@ -165,6 +165,16 @@ def test_load_law_tracks_the_knee():
     assert got["wknee"] == pytest.approx(0.09, rel=0.05)
 
 
+def test_load_law_keeps_the_knee_over_the_baseline():
+    # The gain falls from below the baseline on: the fitted knee stays at
+    # least KNEE_RISE over it, while the rest of the law still follows.
+    low = dict(LAW, vknee=0.30, wknee=0.40)
+    vin, vout = transfer(low)
+    got = fit.load_law(vin, vout, VBASE)
+    assert VBASE + fit.KNEE_RISE <= got["vknee"] < VBASE + 0.01
+    assert got["vhi"] == pytest.approx(0.80, rel=0.05)
+
+
 def test_load_law_refuses_a_non_inverting_transfer():
     vin, vout = transfer()
     with pytest.raises(ValueError, match="inverts"):
