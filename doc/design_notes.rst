@@ -878,12 +878,16 @@ held testbench gave at most 0.18 % at the five corners with the chosen sizes.
 Results
 -------
 
-The table compares the channel before and after the change, one run of each
-testbench at each corner on the extracted core (signoff sim).
+The table compares the whole extracted channel before and after the change.
+The "before" lines are one signoff sim of each testbench at each corner on a
+scratch copy of the revision before the change (one-finger gate, no lead
+network), and the "after" lines come from ``signoff run signoff/preamp.toml``
+on the revision with the lead network and xmia at 4 um (note 35), which
+leaves these figures nearly as they were.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 10 10 10 10 10 10
+   :widths: 34 10 10 10 10 10 10
 
    * - Figure
      - Limit
@@ -892,6 +896,56 @@ testbench at each corner on the extracted core (signoff sim).
      - fast
      - cold
      - hot
+   * - Ring with reset held, 10 pF, before (%)
+     - 45 and 15
+     - 29.10
+     - 12.85
+     - 34.89
+     - 1.15
+     - 32.35
+   * - Ring with reset held, 10 pF, after (%)
+     - 45 and 15
+     - 0.043
+     - 0.158
+     - 0.006
+     - 0.168
+     - 0.005
+   * - Recovery after 100 fC, 50 pF, before (ns)
+     - 100
+     - 38.3
+     - 74.2
+     - 26.3
+     - 120.6
+     - 36.9
+   * - Recovery after 100 fC, 50 pF, after (ns)
+     - 100
+     - 60.5
+     - 57.9
+     - 55.9
+     - 77.8
+     - 59.3
+   * - Release pedestal, after (mV)
+     - 1.5
+     - 0.21
+     - 0.07
+     - 0.44
+     - 0.03
+     - 0.34
+   * - ENC at 50 pF, after (e)
+     - 2200
+     - 1478
+     - 1556
+     - 1365
+     - 1350
+     - 1600
+
+What the damping costs was measured on the extracted channel at typ before
+xmia was changed. With In and Out held by sources in a scratch AC deck at
+100 kHz and reset open, the capacitance on In rose from 2.589 to 2.591 pF,
+and 2.1 fF of the 2.3 fF rise is to Out, through the open gate to the lead
+node. The charge gain fell from 2.066 to 2.057 mV/fC (0.4 %), and the ENC
+at 50 pF went from 1481.3 to 1478.3 e (noise testbench, signoff sim), so the
+network adds no noise that the estimate shows.
 
 35. Supply step at cold over its row
 ====================================
@@ -930,3 +984,43 @@ same first point came back when the sweep was repeated, and with reltol at
 continue from their neighbour and lie on one smooth curve.
 
 Fix: the sweep starts one step early and model/fit.py drops its first point.
+
+37. Model knee below the baseline at fast
+=========================================
+
+With xmia at 4 um the model testbench stopped at fast with "load law out of
+order": the fitted knee lay on the baseline (0.326 V). At fast the
+open-loop gain falls slowly from 650 at 0.34 V to 623 at 0.44 V and then
+faster, and the fit, which leaves out the 20 mV next to the baseline, put a
+wide knee at or under it. The same sweep with xmia at 2 um gave nearly the
+same curve (652 at 0.38 V, 641 at 0.42 V), so the fit was near its edge
+before.
+
+Fix: the knee is fitted as its height over the baseline, at least 0.1 mV,
+because the model takes a0 as the gain at the baseline. At fast it then lay
+0.1 mV over the baseline with a width of 0.40 V, and the model rows at fast
+gave 1.38 % on the rise time, 0.29 % on the gain and 1.39 % at 260 fC
+(signoff sim, model testbench). A test case with the knee under the
+baseline is in tests/test_model_fit.py.
+
+38. Ratios that cross blocks
+============================
+
+Two ratios cross from the bias generator to the core: the input device's gm
+rests on the replicas xn1 and xn2, and the load current on the 1:40 mirror
+from the unit (xp1, xp2) to xm4. Drawn apart, the two ends would differ in
+finger shape, contacts and orientation, and the ratios would move with the
+layout instead of the sizes.
+
+Fix: the bias draws each replica as the core draws the device it copies.
+xn1 and xn2 are 10 um by 0.13 um fingers with the input device's contacts,
+drain vias and Metal3 strap, in one common-centroid row with dummies. The
+PMOS units are 5 um by 2 um fingers with xm4's source ties and gate strip,
+between dummies. The assembly places the bias unrotated, so both ends of
+each ratio have vertical gates and current along x. What is left is the
+diffusion edge at the ends of the bias's short groups, against the core's
+long shared rows, and a process gradient over the 135 to 152 um between the
+centroids (README, section 3.1, from the gate areas of the channel's GDS),
+neither of which the kit's random mismatch model simulates. The bias
+testbench (input_gm, 16.2 to 17.0 mS over its three corners) and the
+channel's rows run on the layouts as drawn.

@@ -279,7 +279,7 @@ them are listed below.
        and xm4 took the step on its drain-source voltage.
      - serious
      - The vbpc filter capacitors and resistor body are returned to vdd
-       (design note 26).
+       (design note 26), and xmia is drawn at 4 um (design note 35).
      - own row supply_fc (supply_step testbench, at most 0.2 fC) at every
        corner
    * - C2

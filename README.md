@@ -68,11 +68,15 @@ linearity_raw gives the same figure with the leakage ramp kept.
 <!-- begin results -->
 <!-- end results -->
 
-Both planted circuit faults are caught: the reset gate's PMOS on the wrong
-phase by release_pedestal, and a feedback MIM drawn at the sampling load's
-size by model_gain. `signoff/pending`, which CI prints, is empty. Every
-testbench was also run once at twelve crossings outside the locked corners,
-and all of them met every row (design notes, section 17).
+Both planted circuit faults are caught by `signoff run signoff/preamp.toml`:
+the reset gate's PMOS on the wrong phase by release_pedestal, and a feedback
+MIM drawn at the sampling load's size by model_gain. The planted layout
+fault (an input row's drains left open) is caught by LVS in
+`signoff run signoff/core.toml`. `signoff/pending`, which CI prints, is
+empty. On an earlier revision, with the core drawn and the bias and
+bandwidth blocks on their schematics, every testbench was also run once at
+twelve crossings outside the locked corners and met every row (design notes,
+section 17); that has not been rerun on the whole drawn channel.
 
 The datasheet (`doc/datasheet.rst`) gives these figures with their runs, the
 main curves, the noise by source and the mismatch rows. The port note
@@ -87,21 +91,24 @@ device lies in two rows of 100 fingers with a dummy at each end, under the
 cascode and aux rows, with the PMOS load in its n-well above. Cf, the aux
 compensation MIM, the reset gate with its phase inverters and the Out MIM
 form the column on the In side, and the A0 resistor is four rppd segments on
-the right.
+the right. The reset gate's lead network (xcd, a 26 um MIM, and xrd, one
+rppd segment beside it) stands left of that column, and the gate has In on
+the shared middle drain of its two fingers, so In carries one drain of each
+device.
 
 ![preamp_core layout](doc/preamp_core_layout.png)
 
 The figures of the drawn core below come from `signoff run signoff/core.toml`
-in the same CI run.
+on this revision.
 
 | Check | Result |
 |---|---|
-| Area | 5824 um2 |
+| Area | 8596 um2 |
 | DRC, kit deck | 0 errors |
 | LVS | match |
-| Wiring capacitance | 818 fF |
+| Wiring capacitance | 856 fF |
 | LU.b and wide-metal spacing, `layout/rules.py` | 0 and 0 violations |
-| Rise time of the core with its bias, 50 pF | 35.1 ns typ, 37.8 ns hot, 32.6 ns cold (limit 45 ns) |
+| Rise time of the core with its bias, 50 pF | 35.5 ns typ, 38.6 ns hot, 33.1 ns cold (limit 45 ns) |
 | Planted layout fault (an input row's drains left open) | caught by LVS |
 
 The netlist that the testbenches simulate is Magic's extraction reduced by
@@ -207,16 +214,16 @@ The figures below come from `signoff run signoff/channel.toml` and from
 
 | Check | Result |
 |---|---|
-| Area | 85897 um2 |
+| Area | 87813 um2 |
 | DRC, kit deck | 0 errors |
-| LVS | match, 62 devices and 8 ports |
-| Wiring capacitance, Magic | 2709 fF |
-| Wiring capacitance kept by `tools/reduce_extraction.py` | 1585 fF (491 fingers as 61 devices, 134 resistor bodies tied) |
+| LVS | match, 64 devices and 8 ports |
+| Wiring capacitance, Magic | 2751 fF |
+| Wiring capacitance kept by `tools/reduce_extraction.py` | 1624 fF (493 fingers as 61 devices, 135 resistor bodies tied) |
 | LU.b and wide-metal spacing, `layout/rules.py` | 0 and 0 violations |
 
 The reduction drops the capacitance of the resistor bodies to the n-well or
 substrate under them, which the kit's resistor models already hold (design
-notes, section 29). Every body of xrf1 and xrf2 joins vdd and every body of
+notes, section 31). Every body of xrf1 and xrf2 joins vdd and every body of
 xrf3 and xra joins vss, each with at least 88 % of its coupling on that net.
 
 ### 3.1 Ratios across blocks
@@ -227,17 +234,20 @@ unit (xp1, xp2) to xm4. The bias draws its replicas as the core draws the
 devices that they copy (fingers of 10 um by 0.13 um and of 5 um by 2 um, the
 same contacts and straps, dummies at the group ends). The assembly places
 the bias unrotated, so every finger of both ratios has its gate vertical and
-its current along x, as the table below gives for the drawn channel.
+its current along x, as the table below gives for the drawn channel. The
+centroids are those of the gate areas in the channel's GDS. xmia, the aux
+stage's current source, is drawn at 4 um and is no copy of the unit; its
+current sets only the aux stage's bias.
 
 | Ratio | Core side | Bias side | Distance between centroids |
 |---|---|---|---|
-| Input device to replicas | xm1, 200 fingers and 4 dummies in two rows, centroid (51.4, 12.3) um | xn1 and xn2, 45 fingers in one common-centroid row, centroid (90.8, 153.9) um | 147 um |
-| Load to mirror unit | xm4 and xmia, 44 fingers, centroid (49.6, 63.5) um | xp6, xp1, xp2 and two dummies, centroid (84.2, 194.6) um | 136 um |
+| Input device to replicas | xm1, 200 fingers and 4 dummies in two rows, centroid (51.4, 12.3) um | xn1 and xn2, 45 fingers in one common-centroid row, centroid (90.8, 158.9) um | 152 um |
+| Load to mirror unit | xm4, 40 fingers in two rows, centroid (48.7, 69.4) um | xp6, xp1, xp2 and two dummies, centroid (84.2, 199.6) um | 135 um |
 
 The surroundings differ in one point. The core's fingers share diffusion
 with their neighbours along rows of 20 to 100, while each group in the bias
 has a diffusion of its own, so the bias's end fingers see a different
-diffusion edge. A process gradient also acts over the 140 um between the two
+diffusion edge. A process gradient also acts over the 135 to 152 um between the two
 ends of each ratio. The kit's mismatch model is random only, so neither
 effect is simulated. The bias testbench and the channel's rows check both
 ratios as drawn and extracted.
