@@ -25,7 +25,7 @@ single-polarity.
 
 The main figures of the two designs are compared below. The SG13G2 gain,
 rise time, baseline and range come from the typ run of the charge sweep in
-section 5, with the core simulated from its extracted layout.
+section 5, on the whole channel's reduced extraction.
 
 .. list-table::
    :header-rows: 1
@@ -124,9 +124,11 @@ length in um, with the original's multiplier in front.
      - Doubled, which halves the gain to suit the swing at 1.2 V.
    * - M12, 10/0.4, and M10, 3.1/0.3
      - reset transmission gate, In to the servo's output
-     - xps, 1/0.13, and xns, 0.7/0.13
-     - The gate shorts In to Out. xps is small to limit the pedestal it
-       injects at release.
+     - xps, 2/0.13, and xns, 1.4/0.13, each in two fingers, through a lead
+       network (xrd, 10 kohm, in parallel with xcd, 1.0 pF) to Out
+     - The gate shorts In to Out. It is small to limit the pedestal it
+       injects at release, and the lead network damps the loop while reset
+       is held (design notes, section 34).
    * - MR1 to MR6
      - reset servo amplifier, Out against PAREF
      - none
@@ -274,17 +276,18 @@ The gain at every point was collected in a CSV file (columns corner, q_fc
 and gain_mv_fc) and passed to ``tools/dynamic_range.py``, which interpolates
 linearly between the sweep points. ``make model`` runs the same sweep on the
 channel and on the Verilog-A model and keeps the result in
-model/records/dynamic_range.csv. Its run of 2026-12-24 gave the same figures
-for the extracted core, and the model's are in the datasheet. preamp_core was simulated from its
-extracted layout, while preamp_bias and preamp_bw are not drawn and were
-simulated from their schematics. The testbench takes Out as the average from
-0.4 to 0.59 us after the step. At 260 fC, at slow and at cold, Out moved by
-less than 10 uV over that window against a step of 330 to 360 mV (a copy of
-the run's deck with added measures), so the large steps had settled.
+model/records/dynamic_range.csv. The table below comes from its run of
+2026-12-24 on the whole channel's reduced extraction, and the model's
+figures are in the datasheet. The baseline is the fitted vbase of the same
+run (model/records/params.csv), and Out at 260 fC is that baseline plus the
+step of the 260 fC point. The testbench takes Out as the average from
+0.4 to 0.59 us after the step. On an earlier revision, with only the core
+drawn, Out moved by less than 10 uV over that window at 260 fC at slow and
+at cold, against a step of 330 to 360 mV (a copy of the run's deck with
+added measures), so the large steps had settled. That check was not
+repeated on the whole drawn channel.
 
-The results of that sweep are listed below. The baseline is Out averaged
-over the 0.19 us before the step, with reset open, and Out at 260 fC is the
-highest level that the sweep reached.
+The results of that sweep are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -301,50 +304,50 @@ highest level that the sweep reached.
    * - typ
      - tt, 1.20 V, 27 C
      - 0.347
-     - 2.07
-     - 73.6
+     - 2.06
+     - 72.7
      - 110.5
-     - 192.7
-     - 0.792
+     - 194.0
+     - 0.791
    * - slow
      - ss, 1.08 V, 60 C
      - 0.381
      - 1.88
-     - 44.9
-     - 72.7
-     - 125.1
-     - 0.713
+     - 43.7
+     - 72.0
+     - 125.0
+     - 0.714
    * - fast
      - ff, 1.32 V, -20 C
      - 0.326
-     - 2.24
-     - 80.3
-     - 120.8
-     - 240.1
-     - 0.843
+     - 2.23
+     - 79.7
+     - 121.1
+     - 242.1
+     - 0.841
    * - cold
      - ss, 1.08 V, -20 C
      - 0.431
      - 1.91
-     - 53.5
-     - 83.0
-     - 144.2
+     - 51.1
+     - 81.8
+     - 143.7
      - 0.793
    * - hot
      - ff, 1.08 V, 60 C
-     - 0.273
-     - 2.18
-     - 54.0
-     - 86.5
-     - 144.9
-     - 0.684
+     - 0.272
+     - 2.17
+     - 53.7
+     - 87.2
+     - 146.8
+     - 0.685
 
-The range is shortest at slow, where the gain has fallen 1 % at 44.9 fC. That
+The range is shortest at slow, where the gain has fallen 1 % at 43.7 fC. That
 is above the 40 fC over which the specification holds the gain within 3 %,
 and about a sixth of the 260 fC over which the 2.5 V original kept it within
 1 % (test-chip note, section 4, "Dynamic range"). At the three corners with
-a 1.08 V supply the gain has fallen 1 % when Out is only 84 to 117 mV above
-the baseline, against 151 mV at typ and 178 mV at fast. Which device sets
+a 1.08 V supply the gain has fallen 1 % when Out is only 82 to 117 mV above
+the baseline, against 150 mV at typ and 178 mV at fast. Which device sets
 that onset was not examined in this sweep.
 
 6. Baseline
@@ -352,9 +355,9 @@ that onset was not examined in this sweep.
 
 The baseline is the Vgs of xm1 at its bias current, with no servo and no
 trim. Because the thin-oxide NMOS has a low threshold, the baseline spans
-0.273 V at hot to 0.431 V at cold in the sweep of section 5, against the
+0.272 V at hot to 0.431 V at cold in the sweep of section 5, against the
 original's default PAREF of 0.7 V. Its mismatch spread is the
-baseline_spread row, 2.62 mV sigma over 30 samples at typ in the CI run of
+baseline_spread row, 2.31 mV sigma over 30 samples at typ in the run of
 ``signoff run signoff/preamp.toml`` (README, section 2).
 
 A low baseline leaves the most room above Out for negative charge, and it
@@ -362,5 +365,5 @@ lets the PMOS load run at a large saturation voltage with a small noise
 share (design notes, section 2). The cost is on the NMOS side. At hot the
 input device and the cascode must share 0.27 V, and the cascode sits below
 its saturation voltage there (design notes, section 14). The aux stage holds
-the gain regardless, and hot still has a gain of 2.18 mV/fC and a 1 %
-range of 54.0 fC.
+the gain regardless, and hot still has a gain of 2.17 mV/fC and a 1 %
+range of 53.7 fC.

@@ -142,6 +142,27 @@ def test_view_follows_the_netlists_of_the_run(tree):
     assert find(main, Figure="Rise time 0 to 90 %, 50 pF, BW=00", View="schematic")
 
 
+def configured_channel(text):
+    return re.sub(r"^rise_time,(\w+),([0-9.]+),ns,schematic$", r"rise_time,\1,\2,ns,configured", text, flags=re.M)
+
+
+def test_configured_netlist_of_the_whole_channel(tree):
+    # The channel's configuration names its extraction: rows run on it are
+    # written as configured, and the decks say which netlist they hold.
+    edit(tree, "signoff/preamp/spec/values.csv", configured_channel)
+    for corner in ("typ", "hot"):
+        edit(tree, f"signoff/preamp/spec/tran/{corner}/cells.spice",
+             replace("* preamp_core, extracted by the project", "* preamp, extracted by the project"))
+    assert run(tree).returncode == 0
+    main = tables(part(tree, "results"))[0]
+    assert find(main, Figure="Rise time 0 to 90 %, 50 pF, BW=00", Run="preamp")["View"] == "extracted channel"
+
+    edit(tree, "signoff/preamp/spec/tran/hot/cells.spice", replace(", extracted by the project", ""))
+    assert run(tree).returncode == 0
+    main = tables(part(tree, "results"))[0]
+    assert find(main, Figure="Rise time 0 to 90 %, 50 pF, BW=00", Run="preamp")["View"] == "configured netlist"
+
+
 def test_model_rows_known(tree):
     assert run(tree).returncode == 0
     main = tables(part(tree, "results"))[0]
@@ -252,6 +273,24 @@ def test_mismatch_table_known(tree):
     row = find(rows, Figure="Baseline, untrimmed")
     assert (row["Samples"], row["Statistic"], row["Value"], row["Limit"]) == ("4 at typ", "sigma", "2.59", "none")
     assert row["View"] == "extracted core"
+
+
+COLD_SAMPLES = "".join(f"startup_mismatch,cold sample {n},{value},us,schematic\n"
+                       for n, value in ((1, 704.5), (2, 700.2), (3, 702.0), (4, 701.1)))
+
+
+def test_mismatch_rows_at_two_corners(tree):
+    edit(tree, "signoff/preamp/spec/values.csv", lambda text: text + COLD_SAMPLES)
+    assert run(tree).returncode == 0
+    (rows,) = tables(part(tree, "mismatch"))
+    ready = [row for row in rows if row["Figure"] == "Ready after a supply ramp"]
+    assert [(row["Samples"], row["Value"]) for row in ready] == [("4 at typ", "566 to 570"),
+                                                                 ("4 at cold", "700 to 704")]
+
+
+def test_mismatch_sample_missing_at_second_corner_fails(tree):
+    edit(tree, "signoff/preamp/spec/values.csv", lambda text: text + COLD_SAMPLES.split("\n", 1)[1])
+    assert_fails(tree, run(tree), "3 samples at cold")
 
 
 def test_model_parameters_known(tree):

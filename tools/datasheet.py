@@ -44,6 +44,7 @@ SAMPLE_WHERE = re.compile(r"^(\w+) sample (\d+)$")
 STATISTIC_WHERE = re.compile(r"^(\w+), (\S+) of (\d+) samples$")
 FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
 EXTRACTED_CORE = re.compile(rf"^\* {CORE}, extracted\b", re.M)
+EXTRACTED_CHANNEL = re.compile(r"^\* preamp, extracted\b", re.M)
 
 # Points that the results table reads from the model's sweeps
 DETECTOR_PF = 50.0
@@ -254,10 +255,18 @@ def read_values(path, config):
             slot[key] = value
 
     for name, entry in measured.items():
+        # A row run at several corners holds its samples at each of them.
         samples = config["rows"][name].get("samples", 0)
-        count = len(entry["samples"]) or (entry["statistic"] or (None, 0))[1]
-        if samples and count != samples:
-            raise ValueError(f"{path}: row {name} has {count} samples, its configuration {samples}")
+        counts = {}
+        for corner, _ in entry["samples"]:
+            counts[corner] = counts.get(corner, 0) + 1
+        if entry["statistic"]:
+            counts[entry["statistic"][2]] = entry["statistic"][1]
+        for corner, count in counts.items():
+            if samples and count != samples:
+                raise ValueError(f"{path}: row {name} has {count} samples at {corner}, its configuration {samples}")
+        if samples and not counts:
+            raise ValueError(f"{path}: row {name} has no samples, its configuration {samples}")
         if not samples and (entry["samples"] or entry["statistic"]):
             raise ValueError(f"{path}: row {name} has samples, its configuration none")
     return measured
@@ -336,10 +345,13 @@ def view_of(run, name):
     netlist = run["measured"][name]["netlist"]
     if netlist == "layout":
         return "extracted"
-    if netlist == "configured":
-        return "configured netlist"
     bench = run["config"]["rows"][name].get("figure", "").split(".")[0]
     decks = sorted((run["folder"] / "spec" / bench).glob("*/cells.spice"))
+    if netlist == "configured":
+        # The configuration names the netlist: the channel's own extraction.
+        if decks and all(EXTRACTED_CHANNEL.search(deck.read_text()) for deck in decks):
+            return "model and extracted channel" if bench == "model" else "extracted channel"
+        return "configured netlist"
     if decks and all(EXTRACTED_CORE.search(deck.read_text()) for deck in decks):
         # The model testbench fits the model to the channel and runs both.
         return "model and extracted core" if bench == "model" else "extracted core"
@@ -729,11 +741,13 @@ def mismatch_rows(data):
                 rows.append([label, measured["unit"], limit, f"{count} at {corner}", statistic,
                              format_value(value), view_of(run, name), run["name"]])
             else:
-                least, greatest = sample_range(list(measured["samples"].values()))
                 corners = list(dict.fromkeys(corner for corner, _ in measured["samples"]))
-                rows.append([label, measured["unit"], limit, f"{len(measured['samples'])} at {', '.join(corners)}",
-                             "range", f"{format_value(least)} to {format_value(greatest)}",
-                             view_of(run, name), run["name"]])
+                for corner in corners:
+                    values = [value for (where, _), value in measured["samples"].items() if where == corner]
+                    least, greatest = sample_range(values)
+                    rows.append([label, measured["unit"], limit, f"{len(values)} at {corner}",
+                                 "range", f"{format_value(least)} to {format_value(greatest)}",
+                                 view_of(run, name), run["name"]])
     return rows
 
 
