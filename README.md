@@ -320,15 +320,15 @@ gain, a knee where the load leaves saturation and a clip level at each side),
 the Out capacitance, the feedback and input capacitances, a reset
 conductance set by the rstb voltage and the two bandwidth capacitors. The
 model testbench (`model/bench.py`, run by signoff at every corner) takes the
-parameters from block simulations of the channel at that corner
+parameters from block simulations of the extracted channel at that corner
 (`model/blocks_ac.sp` for the admittances, `model/blocks_dc.sp` for the
 open-loop DC transfer and the reset switch, fitted by `model/fit.py`), then
 runs the tran case on the model and on the transistors at 12 fC and 260 fC.
 
 `make model` runs the sweeps that are too long for CI at every corner:
 detector capacitance from 10 to 200 pF, and charge from 2 to 260 fC, on the
-model and on the channel with its extracted core, with the ENC from the noise
-testbench. It rewrites the records in `model/records/` and took 428 s.
+model and on the whole extracted channel, with the ENC from the noise
+testbench. It rewrites the records in `model/records/` and took 745 s.
 `make datasheet` draws the datasheet's curves and tables from those records
 and from the sign-off runs' values.
 
