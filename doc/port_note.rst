@@ -24,8 +24,9 @@ The input device's Vgs is then the baseline, and the range is
 single-polarity.
 
 The main figures of the two designs are compared below. The SG13G2 gain,
-rise time, baseline and range come from the typ run of the charge sweep in
-section 5, on the whole channel's reduced extraction.
+baseline and range come from the typ run of the charge sweep in section 5,
+and the rise time from the tran testbench of the channel's sign-off run
+(README, section 2), both on the whole channel's reduced extraction.
 
 .. list-table::
    :header-rows: 1
@@ -42,10 +43,10 @@ section 5, on the whole channel's reduced extraction.
      - 401 fF
    * - Charge gain, 12 fC, 50 pF
      - about 4.8 mV/fC
-     - 2.07 mV/fC
+     - 2.06 mV/fC
    * - Rise time, 50 pF, BW=00
      - about 30 ns
-     - 35.3 ns
+     - 35.8 ns
    * - Load on Out
      - 1340 fF (pad)
      - 300 fF (next stage's sampling capacitor)
@@ -57,7 +58,7 @@ section 5, on the whole channel's reduced extraction.
      - Rset, 4.22 kohm
    * - Range, gain within 1 % of its 12 fC value
      - about 260 fC
-     - 73.6 fC, negative charge only
+     - 72.7 fC, negative charge only
 
 2. Preamplifier
 ===============
