@@ -4,13 +4,16 @@ bandwidth: rise time with the bandwidth capacitors, 12 fC into a 50 pF strip
 * -----------------------------------------------------------------------------
 .param q=12f cdet=50p bw0=0 bw1=0
 .param vstep={q*3000/10/cdet}
+.param paref=0.5
 .include cells/preamp.sp
 .option method=gear reltol=1e-4
 
 * channel and board
 vdd   vdd  0    {vdd}
-xdut  in   out  rstb bw0  bw1  rset vdd  0    preamp
+xdut  in   out  rstb bw0  bw1  lvl  paref rset vdd  0    preamp
 rset  rset 0    4.22k
+rlvl  lvl  0    1k
+vparef paref 0   {paref}
 xcl   out  0    cap_cmim w=14.1u l=14.1u
 * pad route
 xcin  in   0    cap_cmim w=4.2u  l=4.2u

@@ -5,6 +5,7 @@ channel: whole channel from power-up, 12 fC into 50 pF, reset and recovery
 .param q=12f cdet=50p
 .param vstep={q*3000/10/cdet}
 .param trel=1.2m tinj={trel+1u} trst={trel+2u}
+.param paref=0.5
 .include cells/preamp.sp
 .option method=gear reltol=1e-4
 
@@ -15,8 +16,10 @@ channel: whole channel from power-up, 12 fC into 50 pF, reset and recovery
 * channel and board
 * The supply ramps from 0 V, so the bias start-up is part of every run.
 vdd   vdd  0    pwl(0 0 10u {vdd})
-xdut  in   out  rstb bw0  bw1  rset vdd  0    preamp
+xdut  in   out  rstb bw0  bw1  lvl  paref rset vdd  0    preamp
 rset  rset 0    4.22k
+rlvl  lvl  0    1k
+vparef paref 0   {paref}
 xcl   out  0    cap_cmim w=14.1u l=14.1u
 * pad route
 xcin  in   0    cap_cmim w=4.2u  l=4.2u

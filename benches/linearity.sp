@@ -6,13 +6,16 @@ linearity: charge gain from 2 to 40 fC into a 50 pF strip
 .param q1=2f  q2=5f  q3=12f q4=20f q5=30f q6=40f
 .param v1={q1*300/cdet} v2={q2*300/cdet} v3={q3*300/cdet}
 .param v4={q4*300/cdet} v5={q5*300/cdet} v6={q6*300/cdet}
+.param paref=0.5
 .include cells/preamp.sp
 .option method=gear reltol=1e-4
 
 * channel and board
 vdd   vdd  0    {vdd}
-xdut  in   out  rstb bw0  bw1  rset vdd  0    preamp
+xdut  in   out  rstb bw0  bw1  lvl  paref rset vdd  0    preamp
 rset  rset 0    4.22k
+rlvl  lvl  0    1k
+vparef paref 0   {paref}
 xcl   out  0    cap_cmim w=14.1u l=14.1u
 * pad route
 xcin  in   0    cap_cmim w=4.2u  l=4.2u

@@ -3,6 +3,7 @@ startup: supply ramps of 1 us and 100 us with reset held, 50 pF strip
 * startup.sp  Power-up time and start-up check
 * -----------------------------------------------------------------------------
 .param cdet=50p ramp=1u
+.param paref=0.5
 .include cells/preamp.sp
 .option method=gear reltol=1e-4
 
@@ -21,8 +22,10 @@ startup: supply ramps of 1 us and 100 us with reset held, 50 pF strip
 * The live operating point takes the final supply from vfin instead.
 vdd   vdd  0    pwl(0 0 {ramp} {vdd})
 vfin  fin  0    {vdd}
-xdut  in   out  rstb bw0  bw1  rset vdd  0    preamp
+xdut  in   out  rstb bw0  bw1  lvl  paref rset vdd  0    preamp
 rset  rset 0    4.22k
+rlvl  lvl  0    1k
+vparef paref 0   {paref}
 xcl   out  0    cap_cmim w=14.1u l=14.1u
 * pad route
 xcin  in   0    cap_cmim w=4.2u  l=4.2u

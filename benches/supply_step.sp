@@ -4,13 +4,16 @@ supply_step: a 10 mV supply step with reset open, in fC of input charge
 * -----------------------------------------------------------------------------
 .param q=12f cdet=50p dvdd=10m
 .param vstep={q*3000/10/cdet}
+.param paref=0.5
 .include cells/preamp.sp
 .option method=gear reltol=1e-4
 
 * channel and board
 vdd   vdd  0    pwl(0 {vdd} 3.6u {vdd} 3.601u {vdd+dvdd})
-xdut  in   out  rstb bw0  bw1  rset vdd  0    preamp
+xdut  in   out  rstb bw0  bw1  lvl  paref rset vdd  0    preamp
 rset  rset 0    4.22k
+rlvl  lvl  0    1k
+vparef paref 0   {paref}
 xcl   out  0    cap_cmim w=14.1u l=14.1u
 * pad route
 xcin  in   0    cap_cmim w=4.2u  l=4.2u

@@ -1,12 +1,13 @@
 * -----------------------------------------------------------------------------
-* preamp_fb.sp  Feedback capacitor and reset transmission gate
+* preamp_fb.sp  Feedback capacitor, reset gate and baseline reference switches
 * -----------------------------------------------------------------------------
-.subckt preamp_fb in out rstb vdd vss
+.subckt preamp_fb in out rstb lvl paref vdd vss
 
 * feedback capacitor
 * 16.3 um square gives 401 fF at typical. Top plate on In, because the bottom
-* plate couples to the substrate and In has no loop gain to reject it.
-xcf   in   out  cap_cmim w=16.3u l=16.3u
+* plate couples to the substrate and In has no loop gain to reject it. The
+* bottom plate is x, which the switches below join to Out or to paref.
+xcf   in   x    cap_cmim w=16.3u l=16.3u
 
 * reset phases
 xpi1  rst  rstb vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
@@ -18,8 +19,8 @@ xni2  rstn rst  vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 * In and Out sit at 0.27 to 0.43 V, so the NMOS does most of the work. Two
 * fingers of the first 0.7 um and 1 um devices keep the pedestal they inject
 * at release under 0.4 mV, while the gate stays small against xrd.
-xns   in   rst  x    vss  sg13_lv_nmos w=1.4u  l=0.13u ng=2
-xps   in   rstn x    vdd  sg13_lv_pmos w=2u    l=0.13u ng=2
+xns   in   rst  lead vss  sg13_lv_nmos w=1.4u  l=0.13u ng=2
+xps   in   rstn lead vdd  sg13_lv_pmos w=2u    l=0.13u ng=2
 
 * reset lead
 * The gate reaches Out through xrd in parallel with xcd, so with reset held
@@ -27,7 +28,66 @@ xps   in   rstn x    vdd  sg13_lv_pmos w=2u    l=0.13u ng=2
 * a 10 pF to a 50 pF strip. xcd hangs on Out once reset opens, never on In.
 * 10 kohm sets the return after a large charge (37 to 68 ns after 100 fC at
 * 50 pF). Bottom plate on Out, which is driven.
-xrd   x    out  vss  rppd w=0.5u l=19u
-xcd   x    out  cap_cmim w=26u l=26u
+xrd   lead out  vss  rppd w=0.5u l=19u
+xcd   lead out  cap_cmim w=26u l=26u
+
+* -----------------------------------------------------------------------------
+* Reference phases
+* -----------------------------------------------------------------------------
+
+* release delay
+* Long gates, so rstd falls well after the reset gate has opened.
+xpd1  rstdn rst   vdd  vdd  sg13_lv_pmos w=0.5u  l=1u    ng=1
+xnd1  rstdn rst   vss  vss  sg13_lv_nmos w=0.5u  l=1u    ng=1
+xpd2  rstd  rstdn vdd  vdd  sg13_lv_pmos w=0.5u  l=1u    ng=1
+xnd2  rstd  rstdn vss  vss  sg13_lv_nmos w=0.5u  l=1u    ng=1
+
+* collect, c = NOR(rst, rstd)
+* Goes low with rst at once, high only once the delayed copy has fallen too.
+xpc1  c1   rst   vdd  vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
+xpc2  c    rstd  c1   vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
+xnc1  c    rst   vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xnc2  c    rstd  vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xpcb  cb   c     vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+xncb  cb   c     vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+
+* hold, NAND(lvl, cb) and its inverse
+* With lvl low, holdb stays high, so x stays on Out.
+xph1  holdb lvl  vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+xph2  holdb cb   vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+xnh1  holdb lvl  h1   vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+xnh2  h1   cb    vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+xphi  hold holdb vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+xnhi  hold holdb vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+
+* non-overlap latch
+* Each NOR waits for the other switch's delayed gate to be off.
+xpx1  px1  hold  vdd  vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
+xpx2  phix phipd px1  vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
+xnx1  phix hold  vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xnx2  phix phipd vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xpp1  pp1  holdb vdd  vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
+xpp2  phip phixd pp1  vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
+xnp1  phip holdb vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xnp2  phip phixd vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+
+* switch drivers
+xpxa  phixb phix  vdd  vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
+xnxa  phixb phix  vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+xpxb  phixd phixb vdd  vdd  sg13_lv_pmos w=4u    l=0.13u ng=1
+xnxb  phixd phixb vss  vss  sg13_lv_nmos w=2u    l=0.13u ng=1
+xppa  phipb phip  vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+xnpa  phipb phip  vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xppb  phipd phipb vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+xnpb  phipd phipb vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+
+* x to Out
+* In series with Cf in both modes.
+xnso  x    phixd out  vss  sg13_lv_nmos w=10u   l=0.13u ng=4
+xpso  x    phixb out  vdd  sg13_lv_pmos w=20u   l=0.13u ng=8
+
+* x to paref
+xnsp  x    phipd paref vss sg13_lv_nmos w=2u    l=0.13u ng=1
+xpsp  x    phipb paref vdd sg13_lv_pmos w=4u    l=0.13u ng=2
 
 .ends preamp_fb

@@ -4,11 +4,14 @@ blocks_ac: baseline, supply current and two-port admittances of the channel
 * -----------------------------------------------------------------------------
 .include header.spice
 .include cells.spice
+.param paref=0.5
 
 * channel, no load on Out
 vdd   vdd  0    {vdd}
-xdut  in   out  rstb bw0  bw1  rset vdd  0    preamp
+xdut  in   out  rstb bw0  bw1  lvl  paref rset vdd  0    preamp
 rset  rset 0    4.22k
+rlvl  lvl  0    1k
+vparef paref 0   {paref}
 
 * controls through 1 kohm
 vrst  rsts 0    dc {vdd}

@@ -5,11 +5,14 @@ blocks_dc: open-loop DC transfer and reset conductance of the channel
 .include header.spice
 .include cells.spice
 .include base.spice
+.param paref=0.5
 
 vdd   vdd  0    {vdd}
+rlvl  lvl  0    1k
+vparef paref 0   {paref}
 
 * transfer: In forced, Out free, reset open
-xta   ina  outa rsta bwa0 bwa1 rseta vdd  0    preamp
+xta   ina  outa rsta bwa0 bwa1 lvl  paref rseta vdd  0    preamp
 rseta rseta 0   4.22k
 vrsta rsta 0    {vdd}
 rbwa0 bwa0 0    1k
@@ -20,13 +23,13 @@ vina  ina  0    {base}
 * The switch current is taken as the difference of the two, so the input
 * device's gate current cancels.
 vrst  rst  0    0
-xsp   inp  outp rst  bwp0 bwp1 rsetp vdd  0    preamp
+xsp   inp  outp rst  bwp0 bwp1 lvl  paref rsetp vdd  0    preamp
 rsetp rsetp 0   4.22k
 rbwp0 bwp0 0    1k
 rbwp1 bwp1 0    1k
 vinp  inp  0    {base}
 voutp outp 0    {base + 5m}
-xsm   inm  outm rst  bwm0 bwm1 rsetm vdd  0    preamp
+xsm   inm  outm rst  bwm0 bwm1 lvl  paref rsetm vdd  0    preamp
 rsetm rsetm 0   4.22k
 rbwm0 bwm0 0    1k
 rbwm1 bwm1 0    1k
