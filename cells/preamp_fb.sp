@@ -62,18 +62,18 @@ xnhi  hold holdb vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
 * non-overlap latch
 * Each NOR waits for the other switch's delayed gate to be off.
-xpx1  px1  hold  vdd  vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
-xpx2  phix phipd px1  vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
+xpx1  px1  hold  vdd  vdd  sg13_lv_pmos w=2u    l=0.5u  ng=1
+xpx2  phix phipd px1  vdd  sg13_lv_pmos w=2u    l=0.5u  ng=1
 xnx1  phix hold  vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 xnx2  phix phipd vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
-xpp1  pp1  holdb vdd  vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
-xpp2  phip phixd pp1  vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
+xpp1  pp1  holdb vdd  vdd  sg13_lv_pmos w=2u    l=0.5u  ng=1
+xpp2  phip phixd pp1  vdd  sg13_lv_pmos w=2u    l=0.5u  ng=1
 xnp1  phip holdb vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 xnp2  phip phixd vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
 * switch drivers
-xpxa  phixb phix  vdd  vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
-xnxa  phixb phix  vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+xpxa  phixb phix  vdd  vdd  sg13_lv_pmos w=4u    l=0.13u ng=1
+xnxa  phixb phix  vss  vss  sg13_lv_nmos w=2u    l=0.13u ng=1
 xpxb  phixd phixb vdd  vdd  sg13_lv_pmos w=4u    l=0.13u ng=1
 xnxb  phixd phixb vss  vss  sg13_lv_nmos w=2u    l=0.13u ng=1
 xppa  phipb phip  vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
@@ -82,12 +82,16 @@ xppb  phipd phipb vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
 xnpb  phipd phipb vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
 * x to Out
-* In series with Cf in both modes.
-xnso  x    phixd out  vss  sg13_lv_nmos w=10u   l=0.13u ng=4
-xpso  x    phixb out  vdd  sg13_lv_pmos w=20u   l=0.13u ng=8
+* In series with Cf in both modes, so it must stay a few hundred ohms where
+* both halves are weakest, near 0.5 V at 1.08 V and -20 C. The PMOS sits in
+* its own n-well tied to x, which removes its body effect and took the cold
+* peak from 1.8 to 0.45 kohm.
+xnso  x    phixd out  vss  sg13_lv_nmos w=40u   l=0.13u ng=8
+xpso  x    phixb out  x    sg13_lv_pmos w=80u   l=0.13u ng=16
 
 * x to paref
-xnsp  x    phipd paref vss sg13_lv_nmos w=2u    l=0.13u ng=1
-xpsp  x    phipb paref vdd sg13_lv_pmos w=4u    l=0.13u ng=2
+* Carries Cf's charge while reset is held, 16 kohm at most (6.5 ns on Cf).
+xnsp  x    phipd paref vss sg13_lv_nmos w=4u    l=0.13u ng=2
+xpsp  x    phipb paref vdd sg13_lv_pmos w=8u    l=0.13u ng=4
 
 .ends preamp_fb
