@@ -3,7 +3,7 @@ baseline: Out with reset held, 50 pF strip, no charge
 * baseline.sp  Untrimmed baseline with reset held
 * -----------------------------------------------------------------------------
 .param cdet=50p
-.param paref=0.5
+.param paref=0.46
 .include cells/preamp.sp
 .option method=gear reltol=1e-4
 

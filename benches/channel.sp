@@ -5,7 +5,7 @@ channel: whole channel from power-up, 12 fC into 50 pF, reset and recovery
 .param q=12f cdet=50p
 .param vstep={q*3000/10/cdet}
 .param trel=1.2m tinj={trel+1u} trst={trel+2u}
-.param paref=0.5
+.param paref=0.46
 .include cells/preamp.sp
 .option method=gear reltol=1e-4
 

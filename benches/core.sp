@@ -4,7 +4,7 @@ core: rise time of the core and its bias, 12 fC into a 50 pF strip
 * -----------------------------------------------------------------------------
 .param q=12f cdet=50p
 .param vstep={q*3000/10/cdet}
-.param paref=0.5
+.param paref=0.46
 * KLU, because in the extracted core each rppd segment's body is a node of
 * its own, held by 1e15 ohm. With the default solver the cold transient had
 * not passed 0.5 us after 10 minutes. With KLU the whole run takes 4 minutes.

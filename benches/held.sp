@@ -4,7 +4,7 @@ held: ringing with reset held, 12 fC into a 10 pF strip
 * -----------------------------------------------------------------------------
 .param q=12f cdet=10p
 .param vstep={q*3000/10/cdet}
-.param paref=0.5
+.param paref=0.46
 .include cells/preamp.sp
 .option method=gear reltol=1e-4
 

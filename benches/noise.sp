@@ -3,7 +3,7 @@ noise: equivalent noise charge at 50 pF, reset open
 * noise.sp  Output noise with reset open, and charge gain
 * -----------------------------------------------------------------------------
 .param cdet=50p
-.param paref=0.5
+.param paref=0.46
 .include cells/preamp.sp
 .option method=gear reltol=1e-4
 

@@ -3,7 +3,7 @@ openloop: open-loop gain and its pole with reset open, 50 pF strip
 * openloop.sp  Open-loop gain, pole and stack margins
 * -----------------------------------------------------------------------------
 .param cdet=50p probe=0
-.param paref=0.5
+.param paref=0.46
 .include cells/preamp.sp
 .option method=gear reltol=1e-4
 

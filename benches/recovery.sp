@@ -4,7 +4,7 @@ recovery: reset recovery after 100 fC into a 50 pF strip
 * -----------------------------------------------------------------------------
 .param q=100f cdet=50p
 .param vstep={q*3000/10/cdet}
-.param paref=0.5
+.param paref=0.46
 .include cells/preamp.sp
 .option method=gear reltol=1e-4
 

@@ -3,7 +3,7 @@ startup: supply ramps of 1 us and 100 us with reset held, 50 pF strip
 * startup.sp  Power-up time and start-up check
 * -----------------------------------------------------------------------------
 .param cdet=50p ramp=1u
-.param paref=0.5
+.param paref=0.46
 .include cells/preamp.sp
 .option method=gear reltol=1e-4
 

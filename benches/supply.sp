@@ -5,7 +5,7 @@ supply: charge gain at 1.08, 1.20 and 1.32 V, 12 fC into a 50 pF strip
 .param q=12f cdet=50p
 .param vstep={q*3000/10/cdet}
 .param vsupply={vdd}
-.param paref=0.5
+.param paref=0.46
 .include cells/preamp.sp
 .option method=gear reltol=1e-4
 

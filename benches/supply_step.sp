@@ -4,7 +4,7 @@ supply_step: a 10 mV supply step with reset open, in fC of input charge
 * -----------------------------------------------------------------------------
 .param q=12f cdet=50p dvdd=10m
 .param vstep={q*3000/10/cdet}
-.param paref=0.5
+.param paref=0.46
 .include cells/preamp.sp
 .option method=gear reltol=1e-4
 

@@ -4,7 +4,7 @@ tran: charge gain and rise time, 12 fC into a 50 pF strip
 * -----------------------------------------------------------------------------
 .param q=12f cdet=50p bw0=0 bw1=0
 .param vstep={q*3000/10/cdet}
-.param paref=0.5
+.param paref=0.46
 .include cells/preamp.sp
 .option method=gear reltol=1e-4
 

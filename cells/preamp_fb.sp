@@ -85,9 +85,10 @@ xnpb  phipd phipb vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 * In series with Cf in both modes, so it must stay a few hundred ohms where
 * both halves are weakest, near 0.5 V at 1.08 V and -20 C. The PMOS sits in
 * its own n-well tied to x, which removes its body effect and took the cold
-* peak from 1.8 to 0.45 kohm.
-xnso  x    phixd out  vss  sg13_lv_nmos w=40u   l=0.13u ng=8
-xpso  x    phixb out  x    sg13_lv_pmos w=80u   l=0.13u ng=16
+* peak from 1.6 to 0.6 kohm. Wider cost rise time through the gate's channel
+* capacitance, 2.3 ns at fast process and 60 C at this size.
+xnso  x    phixd out  vss  sg13_lv_nmos w=30u   l=0.13u ng=6
+xpso  x    phixb out  x    sg13_lv_pmos w=60u   l=0.13u ng=12
 
 * x to paref
 * Carries Cf's charge while reset is held, 16 kohm at most (6.5 ns on Cf).

@@ -4,7 +4,7 @@ blocks_ac: baseline, supply current and two-port admittances of the channel
 * -----------------------------------------------------------------------------
 .include header.spice
 .include cells.spice
-.param paref=0.5
+.param paref=0.46
 
 * channel, no load on Out
 vdd   vdd  0    {vdd}

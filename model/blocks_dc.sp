@@ -5,7 +5,7 @@ blocks_dc: open-loop DC transfer and reset conductance of the channel
 .include header.spice
 .include cells.spice
 .include base.spice
-.param paref=0.5
+.param paref=0.46
 
 vdd   vdd  0    {vdd}
 rlvl  lvl  0    1k
