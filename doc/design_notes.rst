@@ -1024,3 +1024,439 @@ centroids (README, section 3.1, from the gate areas of the channel's GDS),
 neither of which the kit's random mismatch model simulates. The bias
 testbench (input_gm, 16.2 to 17.0 mS over its three corners) and the
 channel's rows run on the layouts as drawn.
+
+39. Reference switch weak near mid-rail
+=======================================
+
+In the baseline reference mode the bottom plate of Cf is a node x, which a
+transmission gate (xnso, xpso) joins to Out in collection and, with lvl low,
+at all times. The gate is in series with Cf in both modes. The first cut had
+a 10 um NMOS and a 20 um PMOS with its body on vdd. A scratch DC sweep of
+the gate alone (1 mV across it, Out from 0.25 to 0.85 V, schematic) gave
+0.46 kohm at typ and 0.36 kohm at hot, but 1.8 kohm at slow and 6.1 kohm at
+cold, both at 0.54 to 0.55 V.
+
+Cause: at 1.08 V the two halves are weakest together near mid-rail. At cold
+the NMOS has about 0.53 V of gate drive there and the PMOS about 0.55 V less
+its body effect, which is 0.5 V of reverse bias with the body on vdd.
+
+Fix: the PMOS is placed in an n-well of its own tied to x, which removes its
+body effect, and the gate is 30 um (six 5 um fingers) and 60 um (twelve).
+With the body on vdd the same sizes peaked at 1.6 kohm at cold. A gate of 40
+and 80 um peaked at 0.45 kohm but cost 3.0 ns of rise time at hot, against
+2.3 ns at 30 and 60 um. The table gives the resistance of the chosen gate
+from the same scratch sweep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 14
+
+   * - Corner
+     - 0.25 V
+     - 0.35 V
+     - 0.46 V
+     - 0.55 V
+     - 0.65 V
+     - 0.85 V
+     - Peak
+   * - typ
+     - 33
+     - 46
+     - 68
+     - 88
+     - 93
+     - 57
+     - 94 at 0.62 V
+   * - slow
+     - 57
+     - 96
+     - 211
+     - 276
+     - 165
+     - 73
+     - 281 at 0.53 V
+   * - fast
+     - 24
+     - 29
+     - 36
+     - 41
+     - 46
+     - 42
+     - 47 at 0.72 V
+   * - cold
+     - 57
+     - 108
+     - 343
+     - 543
+     - 203
+     - 72
+     - 601 at 0.52 V
+   * - hot
+     - 41
+     - 55
+     - 72
+     - 80
+     - 71
+     - 44
+     - 80 at 0.55 V
+
+Values are in ohms. The resistance adds a pole to the feedback factor at
+1/(2 pi R Cf), 0.66 GHz at 0.6 kohm, far above the loop's crossover. The
+stability testbench (12 fC into 10 pF) still shows no overshoot at any
+corner, and the held testbench's ring moved from 0.046 to 0.044 % at typ,
+0.0067 to 0.0058 % at fast and 0.177 to 0.176 % at cold. What the loop does
+see is the gate's channel capacitance, about 0.1 pF on Out. The open-loop
+pole (openloop testbench) fell from 1.756 to 1.659 MHz at typ and from
+2.061 to 1.939 MHz at hot, A0 is unchanged, and the rise time at 50 pF grew
+by 2.0 ns at typ, 2.3 ns at hot and 1.5 ns at cold.
+
+The gate's thermal noise appears at Out directly. The noise testbench puts
+the switch group (every device in preamp_fb and preamp_bw) at 11.6 e at typ,
+15.8 e at hot and 24.1 e at cold, against 5.4, 12.7 and 1.8 e before, and
+xnso is the largest source in the group at every corner. At cold it adds
+0.03 % to the noise power. The total ENC fell by 25 to 37 e, because the
+lower Out pole narrows the noise band.
+
+The table compares the lvl-low mode on the schematic before (main at
+ce6e395) and after the change, one ``signoff sim --schematic`` of each
+testbench at the corner given. The mode's pins are on the board as every
+testbench has them (lvl to vss through 1 kohm, paref at 0.46 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 14 14
+
+   * - Figure
+     - Corner
+     - Before
+     - After
+   * - Charge step, channel testbench (mV)
+     - typ
+     - 25.129
+     - 25.128
+   * - Release pedestal (mV)
+     - typ
+     - 0.113
+     - 0.119
+   * - Reset recovery, channel testbench (ns)
+     - typ
+     - 20
+     - 20
+   * - Power (mW)
+     - typ
+     - 0.896
+     - 0.896
+   * - Charge gain, 12 fC, 50 pF (mV/fC)
+     - typ
+     - 2.0927
+     - 2.0927
+   * - Rise time, 50 pF (ns)
+     - typ
+     - 33.82
+     - 35.81
+   * - Charge gain (mV/fC)
+     - hot
+     - 2.2080
+     - 2.2079
+   * - Rise time (ns)
+     - hot
+     - 36.68
+     - 38.97
+   * - Charge gain (mV/fC)
+     - cold
+     - 1.9396
+     - 1.9396
+   * - Rise time (ns)
+     - cold
+     - 31.59
+     - 33.06
+   * - ENC, 50 pF (e)
+     - typ
+     - 1499.2
+     - 1466.6
+   * - ENC, 50 pF (e)
+     - hot
+     - 1626.3
+     - 1589.3
+   * - ENC, 50 pF (e)
+     - cold
+     - 1367.5
+     - 1342.1
+   * - Ring with reset held, 10 pF (%)
+     - typ
+     - 0.046
+     - 0.044
+   * - Recovery after 100 fC (ns)
+     - typ
+     - 57.9
+     - 60.8
+   * - Recovery after 100 fC (ns)
+     - cold
+     - 71.3
+     - 76.8
+   * - Recovery after 100 fC (ns)
+     - hot
+     - 58.2
+     - 59.6
+   * - Undershoot after 100 fC (mV)
+     - typ
+     - 2.82
+     - 3.81
+   * - Linearity, 2 to 40 fC, detrended (%)
+     - typ
+     - 0.172
+     - 0.172
+   * - Supply step (fC)
+     - typ
+     - 0.0269
+     - 0.0269
+   * - Start-up (us)
+     - typ
+     - 577.1
+     - 576.9
+   * - Start-up (us)
+     - cold
+     - 711.7
+     - 711.8
+
+Every row met its limit in both runs. The baseline spread (30 mismatch
+samples at typ) went from 2.32 to 2.76 mV, because the new devices take
+their own mismatch draws and so move every later draw. The nominal baseline
+is the same 347.1 mV. No extracted layout was run, because the core is not
+yet drawn with the new switches.
+
+40. Reference phases close to overlap
+=====================================
+
+At release the reset gate must open first, then the paref switch (xnsp,
+xpsp), and only then the x switch. The phases come from rstb through a
+delay of two long inverters, a NOR of rst and its delayed copy, a NAND with
+lvl, and two cross-coupled NOR gates, each of which closes its switch only
+once the other switch's delayed gate has opened it. With minimum-length
+NOR gates the gap from the x switch opening to the paref switch closing,
+when reset is asserted, was 66 ps at fast against 47 ps between the two gate
+edges of the x switch itself.
+
+Cause: a minimum-length NOR rises about as fast as it falls, so the margin
+was a single inverter delay.
+
+Fix: the series PMOS of both NOR gates are 0.5 um long. Only the rising
+edge slows, which is the edge that closes a switch.
+
+The gaps were measured in a scratch transient of preamp_fb alone at each
+corner (schematic), with lvl high through 1 kohm, rstb driven through 1 kohm
+with 200 ps edges, In and Out at the corner's baseline and x and paref at
+0.46 and 0.47 V. Each gap is taken between the 50 % crossings of the gate
+voltages, from the later edge of the switch that opens to the earlier edge
+of the switch that closes, and the skew is the time between the NMOS and
+PMOS gate edges of one switch. The conductance gap repeats the measure with
+each switch's conductance looked up from a DC sweep of its own gate at the
+same voltages, from the time one falls below 10 uS to the time the next
+rises above it. The table gives the gaps in ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - cold
+     - hot
+   * - Reset gate open to paref switch open
+     - 1145
+     - 1657
+     - 807
+     - 1440
+     - 1248
+   * - Paref switch open to x switch closed
+     - 414
+     - 599
+     - 299
+     - 554
+     - 451
+   * - Reset asserted, x switch open to paref switch closed
+     - 250
+     - 371
+     - 175
+     - 345
+     - 269
+   * - Skew of the reset gate
+     - 45
+     - 80
+     - 28
+     - 84
+     - 43
+   * - Skew of the paref switch
+     - 79
+     - 123
+     - 54
+     - 122
+     - 79
+   * - Skew of the x switch
+     - 91
+     - 149
+     - 60
+     - 148
+     - 92
+   * - Conductance gap, reset gate to paref switch
+     - 1268
+     - 1864
+     - 886
+     - 1660
+     - 1359
+   * - Conductance gap, paref switch to x switch
+     - 525
+     - 779
+     - 368
+     - 766
+     - 539
+   * - Conductance gap, x switch to paref switch (reset asserted)
+     - 348
+     - 558
+     - 233
+     - 564
+     - 329
+
+Every gap exceeds the largest skew at its corner by at least 2.9 times. The
+paref switch's resistance at 0.46 V is 0.66, 2.4, 0.33, 3.8 and 0.78 kohm at
+typ, slow, fast, cold and hot (16 kohm at worst, near 0.55 V at cold), so
+Cf reaches paref within a few ns of reset being asserted.
+
+41. Positive range in the baseline reference mode
+=================================================
+
+With lvl high, Cf holds paref minus the input device's Vgs through reset,
+and after release the baseline settles at Vgs + k (paref - Vgs). Positive
+charge moves Out down from there, and the row asks for +2 to +40 fC within
+3 % of the 12 fC gain at one paref for all corners. At paref 0.44 V the
+40 fC gain at cold fell 4.5 % under the 12 fC gain (1.851 against
+1.937 mV/fC, scratch transient below).
+
+Cause: at cold the NMOS stack clips near 0.38 V (the model's fitted lower
+clip, 375.8 mV with a 10 mV width), and a baseline of 0.44 V leaves too
+little of the 90 mV that 40 fC needs. At hot the load's knee limits the
+other side. The gain stays within 3 % only while the baseline stays under
+about 0.46 V there.
+
+Fix: paref is 0.46 V, and every testbench's board sets it so. The value was
+chosen from the open-loop DC transfer of each corner, taken from the model
+testbench's sweep on the schematic (``signoff sim`` of the model testbench
+at the five corners with ``--schematic``). The charge on In is conserved
+after release, so the baseline and the Out level for each charge follow from
+the transfer, Cf and the corner's input capacitance, with 50 pF of strip.
+The table gives the worst deviation from the 12 fC gain over 2, 5, 12, 20,
+30 and 40 fC that this predicts, in per cent.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12
+
+   * - paref
+     - typ
+     - slow
+     - fast
+     - cold
+     - hot
+   * - 0.44 V
+     - 0.19
+     - 0.35
+     - 0.15
+     - 4.57
+     - 1.35
+   * - 0.45 V
+     - 0.26
+     - 0.55
+     - 0.20
+     - 2.38
+     - 1.55
+   * - 0.46 V
+     - 0.33
+     - 0.76
+     - 0.23
+     - 1.23
+     - 1.79
+   * - 0.48 V
+     - 0.48
+     - 1.17
+     - 0.33
+     - 0.21
+     - 2.33
+   * - 0.50 V
+     - 0.68
+     - 1.68
+     - 0.47
+     - 0.28
+     - 2.94
+   * - 0.52 V
+     - 0.94
+     - 2.31
+     - 0.64
+     - 0.60
+     - 3.60
+
+The window is 0.45 to 0.50 V, and 0.46 V leaves the most margin at its
+worst corner. The choice was confirmed on the schematic by scratch copies of
+the tran testbench with lvl driven high through 1 kohm, a positive charge
+step and the board's paref. Reset is released at 2 us and the charge is
+injected at 3 us. The baseline is averaged from 2.89 to 2.99 us, and the
+ramp from 2.6 us to that window is removed from the step. The table gives
+the results at 0.46 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 12 12
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - cold
+     - hot
+   * - Baseline (mV)
+     - 441.6
+     - 446.8
+     - 435.3
+     - 455.6
+     - 419.6
+   * - Gain at +2 fC (mV/fC)
+     - 2.0720
+     - 1.8691
+     - 2.2383
+     - 1.9374
+     - 2.0891
+   * - Gain at +12 fC (mV/fC)
+     - 2.0767
+     - 1.8786
+     - 2.2421
+     - 1.9385
+     - 2.1097
+   * - Gain at +40 fC (mV/fC)
+     - 2.0844
+     - 1.8938
+     - 2.2483
+     - 1.9162
+     - 2.1484
+   * - Worst deviation from 12 fC (%)
+     - 0.37
+     - 0.81
+     - 0.27
+     - 1.15
+     - 1.84
+   * - Rise time, +12 fC (ns)
+     - 34.3
+     - 33.0
+     - 34.4
+     - 33.2
+     - 36.5
+
+The same transient at 0.44 V gave 4.5 % at cold and 1.4 % at hot, and at
+0.49 V 1.5 % at slow and 2.7 % at hot, in line with the prediction. At
+0.49 V and cold the operating point failed (gmin and source stepping), and
+ngspice's transient operating point left In and Out at 0.392 V with reset
+held instead of at Vgs (0.431 V), so that run is void. A testbench in this
+mode should check Out with reset held against Vgs before it measures. The
+load's Vdsat was not traded, because a paref exists on the present stack.
+Only the schematic was run, and the mode's ENC, tracking and dead time were
+not measured here.
