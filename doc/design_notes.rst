@@ -1038,7 +1038,7 @@ cold, both at 0.54 to 0.55 V.
 
 Cause: at 1.08 V the two halves are weakest together near mid-rail. At cold
 the NMOS has about 0.53 V of gate drive there and the PMOS about 0.55 V less
-its body effect, which is 0.5 V of reverse bias with the body on vdd.
+its body effect, which is 0.53 V of reverse bias with the body on vdd.
 
 Fix: the PMOS is placed in an n-well of its own tied to x, which removes its
 body effect, and the gate is 30 um (six 5 um fingers) and 60 um (twelve).
@@ -1113,7 +1113,8 @@ by 2.0 ns at typ, 2.3 ns at hot and 1.5 ns at cold.
 The gate's thermal noise appears at Out directly. The noise testbench puts
 the switch group (every device in preamp_fb and preamp_bw) at 11.6 e at typ,
 15.8 e at hot and 24.1 e at cold, against 5.4, 12.7 and 1.8 e before, and
-xnso is the largest source in the group at every corner. At cold it adds
+xnso is the largest source of the group in the output noise at every
+corner. At cold it adds
 0.03 % to the noise power. The total ENC fell by 25 to 37 e, because the
 lower Out pole narrows the noise band.
 
@@ -1319,7 +1320,7 @@ rises above it. The table gives the gaps in ps.
      - 564
      - 329
 
-Every gap exceeds the largest skew at its corner by at least 2.9 times. The
+Every gap exceeds the largest skew at its corner by at least 2.3 times. The
 paref switch's resistance at 0.46 V is 0.66, 2.4, 0.33, 3.8 and 0.78 kohm at
 typ, slow, fast, cold and hot (16 kohm at worst, near 0.55 V at cold), so
 Cf reaches paref within a few ns of reset being asserted.
@@ -1335,10 +1336,10 @@ charge moves Out down from there, and the row asks for +2 to +40 fC within
 1.937 mV/fC, scratch transient below).
 
 Cause: at cold the NMOS stack clips near 0.38 V (the model's fitted lower
-clip, 375.8 mV with a 10 mV width), and a baseline of 0.44 V leaves too
+clip on the schematic, 375.8 mV with a 10 mV width), and a baseline of 0.44 V leaves too
 little of the 90 mV that 40 fC needs. At hot the load's knee limits the
-other side. The gain stays within 3 % only while the baseline stays under
-about 0.46 V there.
+other side, and the gain there stays within 3 % only up to a paref of
+0.50 V (a baseline of 0.45 V).
 
 Fix: paref is 0.46 V, and every testbench's board sets it so. The value was
 chosen from the open-loop DC transfer of each corner, taken from the model
