@@ -48,6 +48,8 @@ out     analog      Charge output, about 2 mV/fC above the baseline, 300 fF load
 rstb    CMOS input  Low resets (In shorted to Out), high during collection
 bw0     CMOS input  High adds 100 fF to Out
 bw1     CMOS input  High adds 200 fF to Out
+lvl     CMOS input  High selects the baseline reference mode, low keeps the baseline at Vgs
+paref   analog      Out's reset reference with lvl high, 0.46 V on the board
 rset    analog      External resistor to vss, sets every bias current
 vdd     supply      1.08 to 1.32 V
 vss     supply      Ground and substrate

@@ -45,11 +45,11 @@ The channel is four leaf blocks, each a hand-written SPICE subcircuit in
 | Subcircuit    | Ports                                   | Contents |
 |---------------|-----------------------------------------|----------|
 | preamp_amp    | in out vbp vbpc vbnc vdd vss            | input NMOS, boosted NMOS cascode, PMOS cascode and load, A0 resistor, Out capacitor |
-| preamp_fb     | in out rstb vdd vss                     | 400 fF feedback MIM, transmission-gate reset, phase inverters |
+| preamp_fb     | in out rstb lvl paref vdd vss           | 400 fF feedback MIM, transmission-gate reset, phase inverters, baseline reference switches and their phase generator |
 | preamp_bw     | out bw0 bw1 vdd vss                     | 100 fF and 200 fF MIMs switched to ground |
 | preamp_bias   | rset vbp vbpc vbnc vdd vss              | constant-gm beta multiplier, start-up, cascode references, bias filters |
-| preamp_core   | in out rstb vbp vbpc vbnc vdd vss       | preamp_amp and preamp_fb |
-| preamp        | in out rstb bw0 bw1 rset vdd vss        | the channel: preamp_core, preamp_bw and preamp_bias |
+| preamp_core   | in out rstb lvl paref vbp vbpc vbnc vdd vss | preamp_amp and preamp_fb |
+| preamp        | in out rstb bw0 bw1 lvl paref rset vdd vss | the channel: preamp_core, preamp_bw and preamp_bias |
 
 ## 2. Results
 
