@@ -1453,11 +1453,17 @@ the results at 0.46 V.
      - 36.5
 
 The same transient at 0.44 V gave 4.5 % at cold and 1.4 % at hot, and at
-0.49 V 1.5 % at slow and 2.7 % at hot, in line with the prediction. At
-0.49 V and cold the operating point failed (gmin and source stepping), and
-ngspice's transient operating point left In and Out at 0.392 V with reset
-held instead of at Vgs (0.431 V), so that run is void. A testbench in this
-mode should check Out with reset held against Vgs before it measures. The
-load's Vdsat was not traded, because a paref exists on the present stack.
-Only the schematic was run, and the mode's ENC, tracking and dead time were
-not measured here.
+0.49 V 0.22 % at cold, 1.5 % at slow and 2.7 % at hot, in line with the
+prediction. The load's Vdsat was not traded, because a paref exists on the
+present stack. Only the schematic was run, and the mode's ENC, tracking and
+dead time were not measured here.
+
+At cold with lvl high, the operating point failed (gmin and source
+stepping) for paref from 0.47 to 0.50 V, and ngspice's transient operating
+point then left In and Out at 0.39 V with reset held instead of at Vgs
+(0.431 V). The first run at 0.49 V was void for that reason. With
+``.option rshunt=1e12``, as the start-up testbench already has, source
+stepping converged for every paref from 0.41 to 0.52 V at cold, and the
+0.46 V runs at cold and hot gave the same gains to four digits. A testbench
+in this mode should carry that option, or check Out with reset held against
+Vgs before it measures.
