@@ -2,7 +2,7 @@ core: rise time of the core and its bias, 12 fC into a 50 pF strip
 * -----------------------------------------------------------------------------
 * core.sp  Rise time and gain of the core with its bias
 * -----------------------------------------------------------------------------
-.param q=12f cdet=50p
+.param q=12f cdet=50p paref=0.5
 .param vstep={q*3000/10/cdet}
 * KLU, because in the extracted core each rppd segment's body is a node of
 * its own, held by 1e15 ohm. With the default solver the cold transient had
@@ -11,9 +11,11 @@ core: rise time of the core and its bias, 12 fC into a 50 pF strip
 
 * core, bias and board
 vdd   vdd  0    {vdd}
-xcore in   out  rstb vbp  vbpc vbnc vdd  0    preamp_core
+xcore in   out  rstb lvl  paref vbp  vbpc vbnc vdd  0    preamp_core
 xbias rset vbp  vbpc vbnc vdd  0    preamp_bias
 rset  rset 0    4.22k
+rlvl  lvl  0    1k
+vparef paref 0  {paref}
 xcl   out  0    cap_cmim w=14.1u l=14.1u
 
 * reset through 1 kohm, 200 ps edge

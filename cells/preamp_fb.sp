@@ -1,12 +1,13 @@
 * -----------------------------------------------------------------------------
-* preamp_fb.sp  Feedback capacitor and reset transmission gate
+* preamp_fb.sp  Feedback capacitor, reset gate and baseline reference switches
 * -----------------------------------------------------------------------------
-.subckt preamp_fb in out rstb vdd vss
+.subckt preamp_fb in out rstb lvl paref vdd vss
 
 * feedback capacitor
 * 16.3 um square gives 401 fF at typical. Top plate on In, because the bottom
-* plate couples to the substrate and In has no loop gain to reject it.
-xcf   in   out  cap_cmim w=16.3u l=16.3u
+* plate couples to the substrate and In has no loop gain to reject it. The
+* bottom plate is x, joined to Out in collection and to paref in reset.
+xcf   in   x    cap_cmim w=16.3u l=16.3u
 
 * reset phases
 xpi1  rst  rstb vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
@@ -18,8 +19,8 @@ xni2  rstn rst  vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 * In and Out sit at 0.27 to 0.43 V, so the NMOS does most of the work. Two
 * fingers of the first 0.7 um and 1 um devices keep the pedestal they inject
 * at release under 0.4 mV, while the gate stays small against xrd.
-xns   in   rst  x    vss  sg13_lv_nmos w=1.4u  l=0.13u ng=2
-xps   in   rstn x    vdd  sg13_lv_pmos w=2u    l=0.13u ng=2
+xns   in   rst  lead vss  sg13_lv_nmos w=1.4u  l=0.13u ng=2
+xps   in   rstn lead vdd  sg13_lv_pmos w=2u    l=0.13u ng=2
 
 * reset lead
 * The gate reaches Out through xrd in parallel with xcd, so with reset held
@@ -27,7 +28,53 @@ xps   in   rstn x    vdd  sg13_lv_pmos w=2u    l=0.13u ng=2
 * a 10 pF to a 50 pF strip. xcd hangs on Out once reset opens, never on In.
 * 10 kohm sets the return after a large charge (37 to 68 ns after 100 fC at
 * 50 pF). Bottom plate on Out, which is driven.
-xrd   x    out  vss  rppd w=0.5u l=19u
-xcd   x    out  cap_cmim w=26u l=26u
+xrd   lead out  vss  rppd w=0.5u l=19u
+xcd   lead out  cap_cmim w=26u l=26u
+
+* release delay
+* Long devices, so rstd trails rst by the gap between the reset gate and
+* the paref switch.
+xpd1  rstdn rst   vdd  vdd  sg13_lv_pmos w=1u    l=0.5u  ng=1
+xnd1  rstdn rst   vss  vss  sg13_lv_nmos w=0.5u  l=0.5u  ng=1
+xpd2  rstd  rstdn vdd  vdd  sg13_lv_pmos w=1u    l=0.5u  ng=1
+xnd2  rstd  rstdn vss  vss  sg13_lv_nmos w=0.5u  l=0.5u  ng=1
+
+* hold while either rst or rstd is high, and only with lvl high
+xpc1  mc    rst   vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+xpc2  c     rstd  mc   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+xnc1  c     rst   vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xnc2  c     rstd  vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xpcb  cb    c     vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+xncb  cb    c     vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xph1  holdb lvl   vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+xph2  holdb cb    vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+xnh1  holdb lvl   mh   vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xnh2  mh    cb    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xphi  hold  holdb vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+xnhi  hold  holdb vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+
+* non-overlapping pair
+xpx1  mx    hold  vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+xpx2  phix  phipd mx   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+xnx1  phix  hold  vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xnx2  phix  phipd vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xpp1  mp    holdb vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+xpp2  phip  phixd mp   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+xnp1  phip  holdb vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xnp2  phip  phixd vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xpxa  phixb phix  vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+xnxa  phixb phix  vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xpxb  phixd phixb vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+xnxb  phixd phixb vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xppa  phipb phip  vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+xnpa  phipb phip  vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xppb  phipd phipb vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+xnpb  phipd phipb vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+
+* x to Out and x to paref
+xnso  x     phixd out   vss  sg13_lv_nmos w=4u    l=0.13u ng=2
+xpso  x     phixb out   vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
+xnsp  x     phipd paref vss  sg13_lv_nmos w=2u    l=0.13u ng=1
+xpsp  x     phipb paref vdd  sg13_lv_pmos w=4u    l=0.13u ng=2
 
 .ends preamp_fb

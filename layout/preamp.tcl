@@ -84,10 +84,10 @@ load preamp
 box values 0 0 0 0
 getcell preamp_core child 0 0 parent 0 0
 
-# The bandwidth block stands left of the core's Out capacitor, its Out bar
-# level with that capacitor's top plate and its vss tie above rstb's entry.
-set x_bw [expr {-4.5 - $bw_x2}]
-set y_bw 44.0
+# The bandwidth block stands left of the core, above the phase generator's
+# inputs, its Out bar level with the top plate of the core's Out capacitor.
+set x_bw [expr {$core_x1 - 4.5 - $bw_x2}]
+set y_bw 58.0
 getcell preamp_bw child 0 0 parent [um $x_bw] [um $y_bw]
 set x_left [expr {$x_bw + $bw_x1}]
 
@@ -112,13 +112,13 @@ proc moved {point {block bw}} {
 
 # ---- core edges used by the assembly ----------------------------------------
 # These pieces of preamp_core reach its left edge (layout/preamp_core.tcl):
-# the n-tap row under the PMOS reset devices (vdd), the p-tap row under the
-# reset gate (vss), the top plate of the Out capacitor (TopMetal1) and the top
-# plate of Cf (In, TopMetal1).
+# the n-tap row under the switches and the phase generator (vdd), the p-tap
+# row under them (vss), the top plate of the Out capacitor (TopMetal1) and
+# the top plate of Cf (In, TopMetal1).
 set vdd_row {50.30 51.16}
 set vss_row {36.56 36.86}
 set out_plate_x 2.0
-set in_level 8.1
+set in_level 4.0
 
 # ---- Out --------------------------------------------------------------------
 lassign [moved [at $bw out]] x y_out
@@ -126,44 +126,52 @@ rect m6 [expr {$x - 0.85}] [expr {$y_out - 0.85}] $out_plate_x [expr {$y_out + 0
 
 # ---- supplies ---------------------------------------------------------------
 # Two spines in Metal3 rise in the gap between the bandwidth block and the
-# core: vss to the bias's lower rail, vdd past the bias's left edge to its
-# upper rail. vdd is the outer one, so the vss branch onto the lower rail
-# crosses nothing.
-set x_vdd -3.5
-set x_vss -1.5
+# core from the core's tap rows: vss to the bias's lower rail, vdd past the
+# bias's left edge to its upper rail. vdd is the outer one, so the vss branch
+# onto the lower rail crosses nothing. The block's tap bars and the core's
+# rows reach the spines in Metal1, which crosses the other spine below it.
+set x_vdd [expr {$core_x1 - 3.5}]
+set x_vss [expr {$core_x1 - 1.5}]
+set x_row [expr {$core_x1 + 0.6}]
 set y_vss_rail [expr {[lindex [moved [at $bias vss] bias] 1]}]
 set y_vdd_rail [expr {[lindex [moved [at $bias vdd] bias] 1]}]
 set x_bias_left [expr {$x_bias + $bias_x1}]
 
-# vdd: the block's n-tap bar joined to the core's n-tap row at its left edge
+lassign $vdd_row y1 y2
+rect m1 [expr {$x_vdd - 0.4}] $y1 $x_row $y2
+set y_row [expr {($y1 + $y2) / 2.0}]
+stack $x_vdd $y_row 1 3
 lassign [moved [at $bw vdd]] x y
 rect m1 $x [expr {$y - 0.43}] [expr {$x_vdd + 0.4}] [expr {$y + 0.43}]
-rect m1 [expr {$x_vdd - 0.4}] [lindex $vdd_row 0] [expr {$x_vdd + 0.4}] [expr {$y + 0.43}]
-rect m1 [expr {$x_vdd - 0.4}] [lindex $vdd_row 0] 0.6 [lindex $vdd_row 1]
-set pin_vdd [list $x_vdd [expr {$y - 0.43}]]
 stack $x_vdd $y 1 3
-rect m3 [expr {$x_vdd - 0.5}] $y [expr {$x_vdd + 0.5}] [expr {$y_vdd_rail + 0.5}]
+set pin_vdd [list $x_vdd [expr {$y - 0.43}]]
+rect m3 [expr {$x_vdd - 0.5}] $y_row [expr {$x_vdd + 0.5}] [expr {$y_vdd_rail + 0.5}]
 rect m3 [expr {$x_vdd - 0.5}] [expr {$y_vdd_rail - 0.5}] [expr {$x_bias_left + 2.0}] [expr {$y_vdd_rail + 0.5}]
 
-# vss: the block's p-tap bar down to the core's p-tap row
+lassign $vss_row y1 y2
+rect m1 [expr {$x_vss - 0.3}] $y1 $x_row $y2
+set y_row [expr {($y1 + $y2) / 2.0}]
+rect m1 [expr {$x_vss - 0.3}] [expr {$y_row - 0.3}] [expr {$x_vss + 0.3}] [expr {$y_row + 0.3}]
+stack $x_vss $y_row 1 3
+set pin_vss [list $x_vss $y_row]
 lassign [moved [at $bw vss]] x y
 rect m1 $x [expr {$y - 0.15}] [expr {$x_vss + 0.3}] [expr {$y + 0.15}]
-rect m1 [expr {$x_vss - 0.3}] [lindex $vss_row 0] [expr {$x_vss + 0.3}] [expr {$y + 0.15}]
-rect m1 [expr {$x_vss - 0.3}] [lindex $vss_row 0] 0.6 [lindex $vss_row 1]
-set pin_vss [list $x_vss [expr {([lindex $vss_row 0] + $y) / 2.0}]]
 stack $x_vss $y 1 3
-rect m3 [expr {$x_vss - 0.5}] $y [expr {$x_vss + 0.5}] [expr {$y_vss_rail + 0.5}]
+rect m3 [expr {$x_vss - 0.5}] $y_row [expr {$x_vss + 0.5}] [expr {$y_vss_rail + 0.5}]
 rect m3 [expr {$x_vss - 0.5}] [expr {$y_vss_rail - 0.5}] [expr {$x_bias_left + 2.0}] [expr {$y_vss_rail + 0.5}]
 
 # ---- controls and In --------------------------------------------------------
-# All inputs enter from the left: In in TopMetal1 from Cf's plate at the
-# foot, rstb in Metal2 under the bandwidth block, bw0 and bw1 in Metal4. In
-# stops 5 um out of the core, because the pad route is the board's.
+# All inputs enter from the left: In in TopMetal1 onto Cf's plate at the
+# foot, rstb, paref and lvl in Metal2 below the bandwidth block, bw0 and
+# bw1 in Metal4. In stops 5 um out of the core, because the pad
+# route is the board's.
 set x_in_pin -5.0
 rect m6 $x_in_pin [expr {$in_level - 0.85}] $out_plate_x [expr {$in_level + 0.85}]
 
-lassign [at $core rstb] x y
-rect m2 $x_left [expr {$y - 0.23}] $x [expr {$y + 0.23}]
+foreach name {rstb lvl paref} {
+    lassign [at $core $name] x y
+    rect m2 $x_left [expr {$y - 0.23}] $x [expr {$y + 0.23}]
+}
 
 foreach bit {bw0 bw1} {
     lassign [moved [at $bw $bit]] x y
@@ -209,14 +217,16 @@ rise $x $y $y_rset
 set pin_rset [list $x [expr {$y_rset - 0.3}]]
 
 # ---- ports in the subcircuit's order ----------------------------------------
-pin in   m6 [expr {$x_in_pin + 0.85}] $in_level
-pin out  m6 [expr {$out_plate_x - 3.0}] $y_out
-pin rstb m2 [expr {$x_left + 0.23}] [lindex [at $core rstb] 1]
-pin bw0  m4 {*}$pin_bw0
-pin bw1  m4 {*}$pin_bw1
-pin rset m4 {*}$pin_rset
-pin vdd  m1 {*}$pin_vdd
-pin vss  m1 {*}$pin_vss
+pin in    m6 [expr {$x_in_pin + 0.85}] $in_level
+pin out   m6 [expr {$out_plate_x - 3.0}] $y_out
+pin rstb  m2 [expr {$x_left + 0.23}] [lindex [at $core rstb] 1]
+pin bw0   m4 {*}$pin_bw0
+pin bw1   m4 {*}$pin_bw1
+pin lvl   m2 [expr {$x_left + 0.23}] [lindex [at $core lvl] 1]
+pin paref m2 [expr {$x_left + 0.23}] [lindex [at $core paref] 1]
+pin rset  m4 {*}$pin_rset
+pin vdd   m1 {*}$pin_vdd
+pin vss   m1 {*}$pin_vss
 cd $out
 save preamp
 gds write preamp.gds

@@ -14,12 +14,48 @@ set mos_table {
         xmia   sg13_lv_pmos   40      4       4     1
         xm3    sg13_lv_pmos   200     0.3     40    1
         xm4    sg13_lv_pmos   200     2       40    2
-        xpi1   sg13_lv_pmos   1       0.13    1     1
-        xni1   sg13_lv_nmos   0.5     0.13    1     1
-        xpi2   sg13_lv_pmos   1       0.13    1     1
-        xni2   sg13_lv_nmos   0.5     0.13    1     1
         xns    sg13_lv_nmos   1.4     0.13    2     1
         xps    sg13_lv_pmos   2       0.13    2     1
+        xnso   sg13_lv_nmos   4       0.13    2     1
+        xpso   sg13_lv_pmos   8       0.13    4     1
+        xnsp   sg13_lv_nmos   2       0.13    1     1
+        xpsp   sg13_lv_pmos   4       0.13    2     1
+        xni1   sg13_lv_nmos   0.5     0.13    1     1
+        xpi1   sg13_lv_pmos   1       0.13    1     1
+        xni2   sg13_lv_nmos   0.5     0.13    1     1
+        xpi2   sg13_lv_pmos   1       0.13    1     1
+        xnd1   sg13_lv_nmos   0.5     0.5     1     1
+        xpd1   sg13_lv_pmos   1       0.5     1     1
+        xnd2   sg13_lv_nmos   0.5     0.5     1     1
+        xpd2   sg13_lv_pmos   1       0.5     1     1
+        xnc1   sg13_lv_nmos   0.5     0.13    1     1
+        xpc1   sg13_lv_pmos   1       0.13    1     1
+        xnc2   sg13_lv_nmos   0.5     0.13    1     1
+        xpc2   sg13_lv_pmos   1       0.13    1     1
+        xncb   sg13_lv_nmos   0.5     0.13    1     1
+        xpcb   sg13_lv_pmos   1       0.13    1     1
+        xnh1   sg13_lv_nmos   0.5     0.13    1     1
+        xph1   sg13_lv_pmos   1       0.13    1     1
+        xnh2   sg13_lv_nmos   0.5     0.13    1     1
+        xph2   sg13_lv_pmos   1       0.13    1     1
+        xnhi   sg13_lv_nmos   0.5     0.13    1     1
+        xphi   sg13_lv_pmos   1       0.13    1     1
+        xnx1   sg13_lv_nmos   0.5     0.13    1     1
+        xpx1   sg13_lv_pmos   1       0.13    1     1
+        xnx2   sg13_lv_nmos   0.5     0.13    1     1
+        xpx2   sg13_lv_pmos   1       0.13    1     1
+        xnxa   sg13_lv_nmos   0.5     0.13    1     1
+        xpxa   sg13_lv_pmos   1       0.13    1     1
+        xnxb   sg13_lv_nmos   0.5     0.13    1     1
+        xpxb   sg13_lv_pmos   1       0.13    1     1
+        xnp1   sg13_lv_nmos   0.5     0.13    1     1
+        xpp1   sg13_lv_pmos   1       0.13    1     1
+        xnp2   sg13_lv_nmos   0.5     0.13    1     1
+        xpp2   sg13_lv_pmos   1       0.13    1     1
+        xnpa   sg13_lv_nmos   0.5     0.13    1     1
+        xppa   sg13_lv_pmos   1       0.13    1     1
+        xnpb   sg13_lv_nmos   0.5     0.13    1     1
+        xppb   sg13_lv_pmos   1       0.13    1     1
 }
 #       name   w       l       segments
 set res_table {
@@ -268,18 +304,126 @@ set res_top [expr {$res_bottom + [dict get $res l] + 0.86}]
 place dev_xra rppd [dict create w [dict get $res w] l [dict get $res l] nx [dict get $res nx] \
     guard 0 bar 0 doports 0] pres $x_res [expr {$res_bottom + 0.43}]
 
-# reset gate and phase inverters: NMOS on the tie under the last aux row,
-# PMOS under N0. The inverters' sources are tied in Metal1 and get no Via1,
-# which would leave Metal2 under its minimum area on the narrow NMOS.
-set y_rn [expr {$y_t([expr {$n_tap - 1}]) + 1.05}]
-set y_rp [expr {$y_n0 - 0.75 - [dict get $size(xps) w]}]
-set x_pair 2.0
-foreach {n p} {xni1 xpi1 xni2 xpi2 xns xps} {
-    set extra [expr {$n eq "xns" ? {} : {viasrc 0}}]
-    set dev($n) [mos $n $x_pair $y_rn top "" $extra]
-    set dev($p) [mos $p $x_pair $y_rp bottom "" $extra]
-    set x_pair [expr {[dict get $dev($p) right] + 2.2}]
+# Switches: NMOS on the tie under the last aux row, PMOS under N0. From the
+# left, the paref gate, the gate from x to Out and the reset gate, which
+# stands nearest the In column. Each NMOS sits under the inner columns of
+# its PMOS, so the joined columns carry one net from row to row.
+#       NMOS   PMOS   outer  inner  N gate  lane   P gate  lane
+set switch_table {
+        xnsp   xpsp   paref  x      phipd   left   phipb   right
+        xnso   xpso   out    x      phixd   left   phixb   right
+        xns    xps    lead   in     rst     right  rstn    right
 }
+set y_rn [expr {$y_t([expr {$n_tap - 1}]) + 1.05}]
+set w_n 0
+set w_p 0
+foreach {n p outer inner gn ln gp lp} $switch_table {
+    set w_n [expr {max($w_n, [dict get $size($n) w])}]
+    set w_p [expr {max($w_p, [dict get $size($p) w])}]
+    if {[dict get $size($n) l] != [dict get $size($p) l]} { error "$n and $p must have one length" }
+    if {[dict get $size($n) nf] > [dict get $size($p) nf]} { error "$n has more fingers than $p" }
+}
+set y_rp [expr {$y_n0 - 0.75 - $w_p}]
+
+# channel levels: A below the switches' tracks and A9 above, for the
+# generator alone
+set pitch_track 0.8
+set y_l0 [expr {$y_rn + $w_n + 1.0}]
+for {set k 0} {$k < 8} {incr k} { set lv(L$k) [expr {$y_l0 + $k * $pitch_track}] }
+set lv(A0) [expr {$y_l0 - 2 * $pitch_track}]
+set lv(A1) [expr {$y_l0 - $pitch_track}]
+set lv(A9) [expr {$lv(L7) + $pitch_track}]
+if {$lv(L7) > $y_rp - 1.0} { error "the switches leave no room for eight tracks" }
+set y_in  $lv(L0)
+set y_bus [expr {$lv(L5) + 0.4}]
+
+set x_sw 1.2
+foreach {n p outer inner gn ln gp lp} $switch_table {
+    if {$n eq "xns"} {
+        set x_sw [expr {$x_in - 3.7 - [span $p]}]
+    }
+    set shift [expr {([dict get $size($p) nf] - [dict get $size($n) nf] + 1) / 2}]
+    set dev($p) [mos $p $x_sw [expr {$y_n0 - 0.75 - [dict get $size($p) w]}] bottom]
+    set dev($n) [mos $n [expr {$x_sw + $shift * [pitch $p]}] $y_rn top]
+    set x_sw [expr {[last $dev($p)] + 1.4}]
+}
+
+# The reset lead stands left of the switches, xcd under the generator and
+# xrd between them. The generator's ties and inputs reach the core's edge.
+set cd_side [dict get $size(xcd) side]
+set x_rd    -2.5
+set x_cd    [expr {$x_rd - 1.0 - $cd_side}]
+set y_cd    [expr {$y_t([expr {$n_tap - 1}]) - 0.3 - $cd_side}]
+set x_edge  [expr {$x_cd + 0.5}]
+
+# Phase generator in two row pairs left of the switches, on the same tie and
+# n-tap rows. The lower pair shares the switches' channel, so its outputs
+# run straight to their gates, and the upper pair stands over N0. Each
+# column is one NMOS and one PMOS on one gate, named xn and xp with the
+# column's name. The nets are the lower device's drain and source, then the
+# upper device's, where tie goes to the row's tap and jump to the next jump
+# along the row (the series node of a NOR or NAND).
+#       column gate   nets
+set lower_columns {
+        i1     rstb   {rst   tie   rst   tie}
+        i2     rst    {rstn  tie   rstn  tie}
+        x1     hold   {phix  tie   tie   jump}
+        x2     phipd  {phix  tie   jump  phix}
+        xa     phix   {phixb tie   phixb tie}
+        xb     phixb  {phixd tie   phixd tie}
+        p1     holdb  {phip  tie   tie   jump}
+        p2     phixd  {phip  tie   jump  phip}
+        pa     phip   {phipb tie   phipb tie}
+        pb     phipb  {phipd tie   phipd tie}
+}
+set upper_columns {
+        d1     rst    {rstdn tie   rstdn tie}
+        d2     rstdn  {rstd  tie   rstd  tie}
+        c1     rst    {tie   jump  c     tie}
+        c2     rstd   {jump  c     c     tie}
+        cb     c      {cb    tie   cb    tie}
+        h1     lvl    {holdb tie   holdb jump}
+        h2     cb     {holdb tie   jump  tie}
+        hi     holdb  {hold  tie   hold  tie}
+}
+#       net    level
+set lower_levels {
+        rstb   A0     phip   A0     hold   A1     phipd  L0     in     L0
+        phixd  L1     lead   L1     rst    L2     paref  L3     phix   L4
+        x      L4     phipb  L5     out    L5     phixb  L6     rstn   L7
+        holdb  A9
+}
+set upper_levels {
+        rst    B0     cb     B0     rstdn  B1     c      B1     hold   B1
+        rstd   B2     holdb  B2     lvl    B3
+}
+
+proc column_step {column} {
+    global size
+    set nf [expr {max([dict get $size(xn$column) nf], [dict get $size(xp$column) nf])}]
+    expr {1.3 + $nf * [pitch xn$column]}
+}
+set width_lower -1.3
+foreach {column gate nets} $lower_columns {
+    set width_lower [expr {$width_lower + [column_step $column]}]
+}
+set x_gen [expr {-5.2 - 0.85 - $width_lower}]
+
+set w_gn 0
+set w_gp 0
+foreach {column gate nets} [concat $lower_columns $upper_columns] {
+    set w_gn [expr {max($w_gn, [dict get $size(xn$column) w])}]
+    set w_gp [expr {max($w_gp, [dict get $size(xp$column) w])}]
+}
+if {$lv(A0) < $y_rn + $w_gn + 0.85} { error "the generator's NMOS reach its lowest track" }
+if {$lv(A9) > $y_n0 - 0.75 - $w_gp - 0.85} { error "the generator's PMOS reach its highest track" }
+
+# upper pair: PMOS over N0, channel, NMOS under their own tie
+set y_up_p [expr {$y_n0 + 0.86 + 0.75}]
+set y_b0 [expr {$y_up_p + $w_gp + 1.0}]
+for {set k 0} {$k < 4} {incr k} { set lv(B$k) [expr {$y_b0 + $k * $pitch_track}] }
+set y_up_n [expr {$lv(B3) + 1.0}]
+set y_t_up [expr {$y_up_n + $w_gn + 0.75}]
 
 # capacitors in the In column: Cf at its foot beside the input device, xcc
 # under the reset gate, the Out capacitor at its head
@@ -298,15 +442,15 @@ set x_right [expr {max([dict get $dr(1) right], $x_res + [dict get $res nx] * $r
 
 # ---- wells and ties ---------------------------------------------------------
 for {set k 0} {$k <= $n_tap} {incr k} {
-    set x1 [expr {$k == $n_tap - 1 ? 0.5 : $x_rail}]
+    set x1 [expr {$k == $n_tap - 1 ? $x_edge : $x_rail}]
     set x2 [expr {$k < $n_in ? [dict get $dr(1) right] : ($k == $n_in ? $x_right : $x_aux)}]
     ptap $x1 $x2 $y_t($k)
 }
 rect m1 [expr {$x_rail - 0.2}] $y_t0 [expr {$x_rail + 0.2}] [expr {$y_last + 0.3}]
 
 rect nwell [expr {$x_in - 1.7}] [expr {$y_last + 0.97}] $x_well $y_top
-rect nwell 0 [expr {$y_rp - 0.9}] [expr {$x_in - 1.7}] [expr {$y_n0 + 1.5}]
-ntap 0.5 [expr {$x_well - 0.5}] $y_n0
+rect nwell [expr {$x_edge - 0.5}] [expr {$y_rp - 0.9}] [expr {$x_in - 1.7}] [expr {$y_n0 + 1.5}]
+ntap $x_edge [expr {$x_well - 0.5}] $y_n0
 ntap $x_rail [expr {$x_well - 0.5}] $y_n1
 rect m1 [expr {$x_rail - 0.2}] $y_n0 [expr {$x_rail + 0.2}] [expr {$y_n1 + 0.86}]
 
@@ -322,10 +466,6 @@ for {set k 1} {$k <= $n_aux} {incr k} {
 tie $mi [expr {$y_n0 + 0.86}]
 tie $m4a $y_n1
 tie $m4b [expr {$y_n1 + 0.86}]
-foreach n {xni1 xni2} p {xpi1 xpi2} {
-    tie $dev($n) [expr {$y_t([expr {$n_tap - 1}]) + 0.3}]
-    tie $dev($p) $y_n0
-}
 
 # ---- input device and In ----------------------------------------------------
 set h1 [expr {min(0.8, 0.16 * $w1)}]
@@ -339,19 +479,10 @@ for {set k 1} {$k <= $n_in} {incr k} {
 }
 set y_n1_low [expr {[lindex $n1_rows 0] - $h1}]
 
-# Cf top plate to In through TopMetal1; its bottom plate is Out
+# Cf top plate to In through TopMetal1
 set y_cftab [expr {$y_cf + $cf_side - 2.5}]
 rect m6 [expr {$cf_side - 1.0}] [expr {$y_cftab - 0.85}] [expr {$x_in + 0.85}] [expr {$y_cftab + 0.85}]
 stack $x_in $y_cftab 3 6
-
-# levels in the reset column, between its two rows
-set y_low  [expr {$y_rn + [dict get $size(xns) w] + 0.9}]
-set y_high [expr {$y_rp - 0.9}]
-set step   [expr {($y_high - $y_low) / 3.0}]
-set y_rst  $y_low
-set y_in   [expr {$y_low + $step}]
-set y_bus  [expr {$y_low + 2 * $step}]
-set y_rstn $y_high
 
 rect m3 [expr {$x_in - 0.3}] [expr {min([strip $m1(1)], $y_cftab) - 0.23}] [expr {$x_in + 0.3}] [expr {$y_in + 0.3}]
 
@@ -478,87 +609,252 @@ trunk $x_ra $y_ra [expr {$y_bus + 0.5}] {}
 via4 $x_ra $y_bus
 rect m5 0.5 [expr {$y_bus - 0.5}] [expr {$x_ra + 0.5}] [expr {$y_bus + 0.5}]
 
-# ---- reset gate and phase inverters -----------------------------------------
-# Each pair has its NMOS under its PMOS. The inverters' gates face each other
-# and are bridged in Metal1, their drains joined in Metal2.
-foreach {n p} {xni1 xpi1 xni2 xpi2 xns xps} {
-    foreach k [expr {$n eq "xns" ? {0 1 2} : {0}}] {
-        set x [col $dev($n) $k]
-        rect m2 [expr {$x - 0.1}] [expr {[top $dev($n)] - 0.1}] [expr {$x + 0.1}] [expr {$y_rp + 0.1}]
+# ---- tracks -----------------------------------------------------------------
+# Each net of a channel is one Metal3 track at its level, drawn at the end
+# from its first to its last landing. Columns land on it in Metal2 and Via2.
+array set levels [list lower $lower_levels upper $upper_levels]
+
+proc level {channel net} {
+    global levels lv
+    if {![dict exists $levels($channel) $net]} { error "$net has no level in the $channel channel" }
+    return $lv([dict get $levels($channel) $net])
+}
+
+proc touch {channel net x} {
+    global landings
+    lappend landings($channel,$net) $x
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] [expr {$y + 0.2}]
+}
+
+proc drop {x y1 y2} {
+    rect m2 [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
+}
+
+# Metal2 from a device edge to its net's track
+proc land {channel net x edge} {
+    set y [level $channel $net]
+    drop $x $edge [expr {$edge < $y ? $y + 0.25 : $y - 0.25}]
+    via2 $x $y
+    touch $channel $net $x
+}
+
+# Metal2 through the channel, joining a lower and an upper column
+proc join_rows {channel net x lower upper} {
+    set y [level $channel $net]
+    drop $x [expr {[top $lower] - 0.1}] [expr {[dict get $upper y] + 0.1}]
+    via2 $x $y
+    touch $channel $net $x
+}
+
+# Gate strip to a lane, down or up the lane in Metal1 to the gate's track
+proc gate_lane {channel net dev x} {
+    set y [level $channel $net]
+    reach $dev $x
+    rect m1 [expr {$x - 0.15}] [expr {min($y, [strip $dev])}] [expr {$x + 0.15}] [expr {max($y, [strip $dev])}]
+    stack $x $y 1 3
+    touch $channel $net $x
+}
+
+proc tie_col {dev k edge} {
+    set x [col $dev $k]
+    set y [expr {$edge < [dict get $dev y] ? [dict get $dev y] + 0.07 : [top $dev] - 0.07}]
+    rect m1 [expr {$x - 0.13}] [expr {min($y, $edge)}] [expr {$x + 0.13}] [expr {max($y, $edge)}]
+}
+
+# One column of the generator from its lane at x. Returns the next lane.
+proc gate_column {pair column gate nets x} {
+    global size jumps y_rn y_n0 y_t y_up_p y_up_n y_t_up n_tap
+    lassign $nets lower_d lower_s upper_d upper_s
+    if {$pair eq "lower"} {
+        set names [list xn$column xp$column]
+        set y_lower $y_rn
+        set y_upper [expr {$y_n0 - 0.75 - [dict get $size(xp$column) w]}]
+        set edges [list [expr {$y_t([expr {$n_tap - 1}]) + 0.3}] $y_n0]
+    } else {
+        set names [list xp$column xn$column]
+        set y_lower $y_up_p
+        set y_upper $y_up_n
+        set edges [list [expr {$y_n0 + 0.86}] $y_t_up]
     }
-    if {$n ne "xns"} {
-        set x [mid $dev($n) 0]
-        rect m1 [expr {$x - 0.15}] [strip $dev($n)] [expr {$x + 0.15}] [strip $dev($p)]
+    set x_dev [expr {$x + 0.55}]
+    set devices {}
+    foreach name $names y [list $y_lower $y_upper] gate_side {top bottom} d [list $lower_d $upper_d] s [list $lower_s $upper_s] {
+        set extra {}
+        if {$d eq "tie"} { dict set extra viadrn 0 }
+        if {$s eq "tie"} { dict set extra viasrc 0 }
+        lappend devices [mos $name $x_dev $y $gate_side "" $extra]
+    }
+    lassign $devices lower upper
+
+    foreach k {0 1} {
+        set a [lindex $nets $k]
+        set b [lindex $nets [expr {$k + 2}]]
+        set x_col [col $lower $k]
+        if {$a eq $b && $a ni {tie jump}} {
+            join_rows $pair $a $x_col $lower $upper
+            continue
+        }
+        foreach net [list $a $b] dev [list $lower $upper] edge $edges {
+            set row [expr {$dev eq $lower ? "$pair,lower" : "$pair,upper"}]
+            if {$net eq "tie"} {
+                tie_col $dev $k $edge
+            } elseif {$net eq "jump"} {
+                lappend jumps($row) $x_col [expr {[dict get $dev y] + [dict get $dev w] / 2.0}]
+            } else {
+                land $pair $net $x_col [expr {$dev eq $lower ? [top $dev] - 0.1 : [dict get $dev y] + 0.1}]
+            }
+        }
+    }
+
+    reach $lower $x
+    reach $upper $x
+    rect m1 [expr {$x - 0.15}] [strip $lower] [expr {$x + 0.15}] [strip $upper]
+    stack $x [level $pair $gate] 1 3
+    touch $pair $gate $x
+    return [expr {[last $lower] + 0.6}]
+}
+
+# ---- switches ---------------------------------------------------------------
+# Joined columns carry outer and inner nets in turn. A PMOS column beyond
+# its NMOS drops alone to its track.
+foreach {n p outer inner gn ln gp lp} $switch_table {
+    set shift [expr {([dict get $size($p) nf] - [dict get $size($n) nf] + 1) / 2}]
+    for {set k 0} {$k <= [dict get $size($p) nf]} {incr k} {
+        set net [expr {$k % 2 ? $inner : $outer}]
+        set j [expr {$k - $shift}]
+        if {$j >= 0 && $j <= [dict get $size($n) nf]} {
+            join_rows lower $net [col $dev($p) $k] $dev($n) $dev($p)
+        } else {
+            land lower $net [col $dev($p) $k] [expr {[dict get $dev($p) y] + 0.1}]
+        }
+    }
+    foreach name [list $n $p] net [list $gn $gp] side [list $ln $lp] {
+        set x [expr {$side eq "left" ? [dict get $dev($name) x] - 0.55 : [last $dev($name)] + 0.6}]
+        gate_lane lower $net $dev($name) $x
     }
 }
 
-# rstb into the first inverter
-rect m1 0.6 [expr {$y_in - 0.15}] [mid $dev(xni1) 0] [expr {$y_in + 0.15}]
-stack 0.6 $y_in 1 2
+# In on the middle column of the reset gate, on to the In column
+touch lower in $x_in
 
-# rst to the second inverter and the NMOS of the gate
-set x_rst2 [expr {[last $dev(xni2)] + 0.5}]
-rect m1 [mid $dev(xni2) 0] [expr {$y_rst - 0.15}] $x_rst2 [expr {$y_rst + 0.15}]
-stack $x_rst2 $y_rst 1 3
-set x_tg [expr {[last $dev(xns)] + 0.6}]
-reach $dev(xns) $x_tg
-rect m1 [expr {$x_tg - 0.15}] [strip $dev(xns)] [expr {$x_tg + 0.15}] $y_rst
-stack $x_tg $y_rst 1 3
-set x_d1 [col $dev(xni1) 0]
-rect via2 [expr {$x_d1 - 0.1}] [expr {$y_rst - 0.2}] [expr {$x_d1 + 0.1}] [expr {$y_rst + 0.2}]
-rect m3 [expr {$x_d1 - 0.3}] [expr {$y_rst - 0.3}] [expr {$x_tg + 0.23}] [expr {$y_rst + 0.3}]
+# Out from the middle of the x to Out gate up to the bus
+set x_so [mid $dev(xpso) 1]
+stack $x_so $lv(L5) 3 5
+touch lower out $x_so
 
-# rstn to the PMOS of the gate
-reach $dev(xps) $x_tg
-rect m1 [expr {$x_tg - 0.15}] $y_rstn [expr {$x_tg + 0.15}] [strip $dev(xps)]
-stack $x_tg $y_rstn 1 3
-set x_d2 [col $dev(xni2) 0]
-rect via2 [expr {$x_d2 - 0.1}] [expr {$y_rstn - 0.2}] [expr {$x_d2 + 0.1}] [expr {$y_rstn + 0.2}]
-rect m3 [expr {$x_d2 - 0.3}] [expr {$y_rstn - 0.3}] [expr {$x_tg + 0.23}] [expr {$y_rstn + 0.3}]
-
-# In on the middle column of the gate, the lead node x on the outer ones.
-# The shared middle drain keeps In's junction to the PMOS well at that of
-# the one-finger gate, which matters for supply steps.
-set x_gi [col $dev(xns) 1]
-set x_go [col $dev(xns) 0]
-set y_x  [expr {($y_rst + $y_in) / 2.0}]
-rect via2 [expr {$x_gi - 0.1}] [expr {$y_in - 0.2}] [expr {$x_gi + 0.1}] [expr {$y_in + 0.2}]
-rect m3 [expr {$x_gi - 0.3}] [expr {$y_in - 0.3}] [expr {$x_in + 0.3}] [expr {$y_in + 0.3}]
-foreach x [list $x_go [col $dev(xns) 2]] {
-    rect via2 [expr {$x - 0.1}] [expr {$y_x - 0.2}] [expr {$x + 0.1}] [expr {$y_x + 0.2}]
+# ---- phase generator --------------------------------------------------------
+set x $x_gen
+foreach {column gate nets} $lower_columns {
+    set x [gate_column lower $column $gate $nets $x]
 }
-rect m3 [expr {$x_go - 0.23}] [expr {$y_x - 0.23}] [expr {[col $dev(xns) 2] + 0.23}] [expr {$y_x + 0.23}]
-stack $x_go $y_x 3 6
+set x_gen_right [expr {$x - 0.6}]
+set x $x_gen
+foreach {column gate nets} $upper_columns {
+    set x [gate_column upper $column $gate $nets $x]
+}
+set x_up_right [expr {$x - 0.6}]
+
+# series nodes, each pair of jumps joined in Metal2 across the row
+foreach row [array names jumps] {
+    foreach {x1 y x2 -} $jumps($row) {
+        rect m2 [expr {$x1 - 0.1}] [expr {$y - 0.1}] [expr {$x2 + 0.1}] [expr {$y + 0.1}]
+    }
+}
+
+# links between the pairs in Metal4: rst up at the generator's left end,
+# hold and holdb down past its right end
+proc link {net x lower_net upper_net} {
+    set y1 [level lower $lower_net]
+    set y2 [level upper $upper_net]
+    stack $x $y1 3 4
+    stack $x $y2 3 4
+    rect m4 [expr {$x - 0.23}] $y1 [expr {$x + 0.23}] $y2
+    touch lower $lower_net $x
+    touch upper $upper_net $x
+}
+link rst   [expr {$x_gen - 0.8}] rst rst
+link holdb [expr {$x_up_right + 0.7}] holdb holdb
+link hold  [expr {$x_up_right + 1.45}] hold hold
+
+# upper pair's tie, joined to the lower tie row in Metal4
+set x_vss_link [expr {$x_gen - 1.6}]
+ptap [expr {$x_gen - 2.0}] [expr {$x_up_right + 2.0}] $y_t_up
+rect nwell [expr {$x_gen - 2.0}] $y_n0 [expr {$x_up_right + 2.0}] [expr {$y_up_p + $w_gp + 0.4}]
+foreach y [list [expr {$y_t([expr {$n_tap - 1}]) + 0.15}] [expr {$y_t_up + 0.15}]] {
+    stack $x_vss_link $y 1 4
+}
+rect m4 [expr {$x_vss_link - 0.23}] [expr {$y_t([expr {$n_tap - 1}]) + 0.15}] \
+    [expr {$x_vss_link + 0.23}] [expr {$y_t_up + 0.15}]
+
+# inputs in Metal2 from the core's left edge
+set x_entry [expr {$x_gen - 2.4}]
+foreach {channel net} {lower rstb lower paref upper lvl} {
+    set y [level $channel $net]
+    rect m2 $x_cd [expr {$y - 0.23}] $x_entry [expr {$y + 0.23}]
+    stack $x_entry $y 2 3
+    touch $channel $net $x_entry
+}
+
+# Cf's bottom plate (x) out to the left and up to its track, 0.6 um from
+# xcc's plate (M5.f)
+set x_xr -0.9
+rect m5 [expr {$x_xr - 0.3}] [expr {$y_cf + 1.0}] 1.0 [expr {$y_cf + 2.2}]
+rect m5 [expr {$x_xr - 0.3}] [expr {$y_cf + 1.0}] [expr {$x_xr + 0.3}] $lv(L4)
+stack $x_xr $lv(L4) 3 5
+touch lower x $x_xr
+
+# ---- tracks, drawn ----------------------------------------------------------
+foreach key [lsort [array names landings]] {
+    lassign [split $key ,] channel net
+    set xs [lsort -real $landings($key)]
+    set y [level $channel $net]
+    set x1 [expr {[lindex $xs 0] - 0.25}]
+    set x2 [expr {[lindex $xs end] + 0.25}]
+    rect m3 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    lappend used($channel,[dict get $levels($channel) $net]) [list $x1 $x2 $net]
+}
+foreach key [array names used] {
+    set previous {}
+    foreach segment [lsort -real -index 0 $used($key)] {
+        if {$previous ne {} && [lindex $segment 0] < [lindex $previous 1] + 0.3} {
+            error "tracks [lindex $previous 2] and [lindex $segment 2] meet at $key"
+        }
+        set previous $segment
+    }
+}
 
 # ---- reset lead -------------------------------------------------------------
-# xcd and xrd stand left of the In column, outside the core's first outline.
-# xcd's bottom plate joins the Out bus, its top plate reaches x in TopMetal1.
-# xrd runs down from x beside it to a tab on that bottom plate.
-set cd_side [dict get $size(xcd) side]
-set x_rd    -2.5
-set x_cd    [expr {$x_rd - 1.0 - $cd_side}]
-set y_cd    [expr {$y_bus + 0.5 - $cd_side}]
+# xcd stands under the generator, its bottom plate on a Metal5 riser to the
+# Out bus. Its top plate reaches the reset gate in TopMetal1 over the
+# switches, by a drop beside the generator. xrd stands between xcd and the
+# riser of x, its head under that drop and its foot on xcd's bottom plate.
 place dev_xcd cap_cmim [dict create w [dict get $size(xcd) w] l [dict get $size(xcd) l] doports 0] m5 $x_cd $y_cd
-rect m5 [expr {$x_cd + $cd_side - 1.0}] [expr {$y_bus - 0.5}] 0.5 [expr {$y_bus + 0.5}]
-rect m6 [expr {$x_cd + $cd_side - 1.8}] [expr {$y_x - 0.85}] [expr {$x_go + 0.85}] [expr {$y_x + 0.85}]
+set x_cdr [expr {$x_cd + $cd_side}]
+rect m5 [expr {$x_cdr - 1.0}] [expr {$y_cd + $cd_side - 1.0}] $x_cdr [expr {$y_bus + 0.5}]
+rect m5 [expr {$x_cdr - 1.0}] [expr {$y_bus - 0.5}] 0.5 [expr {$y_bus + 0.5}]
+
+set x_go [col $dev(xns) 0]
+set x_rdc [expr {$x_rd + [dict get $size(xrd) w] / 2.0}]
+set y_lead [expr {$y_cd + $cd_side - 1.4}]
+stack $x_go $lv(L1) 3 6
+rect m6 [expr {$x_rdc - 0.85}] [expr {$lv(L1) - 0.85}] [expr {$x_go + 0.85}] [expr {$lv(L1) + 0.85}]
+rect m6 [expr {$x_rdc - 0.85}] [expr {$y_lead - 0.85}] [expr {$x_rdc + 0.85}] [expr {$lv(L1) + 0.85}]
+rect m6 [expr {$x_cdr - 1.8}] [expr {$y_lead - 0.85}] [expr {$x_rdc + 0.85}] [expr {$y_lead + 0.85}]
 
 set lead $size(xrd)
-set rd_top [expr {$y_x + 0.19}]
+set rd_top [expr {$y_lead + 0.19}]
 set rd_bottom [expr {$rd_top - [dict get $lead l] - 0.86}]
 place dev_xrd rppd [dict create w [dict get $lead w] l [dict get $lead l] nx 1 \
     guard 0 bar 0 doports 0] pres $x_rd [expr {$rd_bottom + 0.43}]
-set x_rdc [expr {$x_rd + [dict get $lead w] / 2.0}]
-stack $x_rdc $y_x 1 6
+stack $x_rdc $y_lead 1 6
 set y_rdf [expr {$rd_bottom + 0.19}]
 stack $x_rdc $y_rdf 1 5
-rect m5 [expr {$x_cd + $cd_side - 1.0}] [expr {$y_rdf - 0.45}] [expr {$x_rdc + 0.45}] [expr {$y_rdf + 0.45}]
+rect m5 [expr {$x_cdr - 1.0}] [expr {$y_rdf - 0.45}] [expr {$x_rdc + 0.45}] [expr {$y_rdf + 0.45}]
 
 # ---- capacitor plates -------------------------------------------------------
-# Cf bottom plate (Out) out to its right and up to the bus, past xcc
-set x_cfo [expr {max($cf_side, $cc_side) + 1.6}]
-rect m5 [expr {$cf_side - 1.0}] [expr {$y_cf + 1.0}] [expr {$x_cfo + 1.2}] [expr {$y_cf + 2.2}]
-rect m5 $x_cfo [expr {$y_cf + 1.0}] [expr {$x_cfo + 1.2}] $y_bus
-
 # xcc: top plate (g2) over to the gap beside xm2, bottom plate to the tie
 # over it
 set y_cct [expr {[dict get $m2(1) y] + $w3 / 2.0}]
@@ -583,14 +879,16 @@ rect m4 [expr {$x_cob - 0.3}] [expr {$y_last + 0.15}] [expr {$x_cob + 0.3}] [exp
 select top cell
 flatten preamp_core
 load preamp_core
-pin in   m3 $x_in [expr {$y_in - 1.0}]
-pin out  m5 [expr {$x_dev + 5.0}] $y_bus
-pin rstb m2 0.6 $y_in
-pin vbp  m2 $x_vbp [expr {([strip $m4a] + [strip $m4b]) / 2.0}]
-pin vbpc m2 [expr {$x_in + 0.3}] [strip $m3]
-pin vbnc m4 $x_vbnc [expr {$y_top - 0.3}]
-pin vdd  m1 [expr {$x_dev + 10.0}] [expr {$y_n1 + 0.43}]
-pin vss  m1 [expr {$x_dev + 10.0}] [expr {$y_t0 + 0.15}]
+pin in    m3 $x_in [expr {$y_in - 1.0}]
+pin out   m5 [expr {$x_dev + 5.0}] $y_bus
+pin rstb  m2 [expr {$x_cd + 0.25}] [level lower rstb]
+pin lvl   m2 [expr {$x_cd + 0.25}] [level upper lvl]
+pin paref m2 [expr {$x_cd + 0.25}] [level lower paref]
+pin vbp   m2 $x_vbp [expr {([strip $m4a] + [strip $m4b]) / 2.0}]
+pin vbpc  m2 [expr {$x_in + 0.3}] [strip $m3]
+pin vbnc  m4 $x_vbnc [expr {$y_top - 0.3}]
+pin vdd   m1 [expr {$x_dev + 10.0}] [expr {$y_n1 + 0.43}]
+pin vss   m1 [expr {$x_dev + 10.0}] [expr {$y_t0 + 0.15}]
 cd $out
 save preamp_core
 gds write preamp_core_magic.gds
