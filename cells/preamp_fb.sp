@@ -6,7 +6,7 @@
 * feedback capacitor
 * 16.3 um square gives 401 fF at typical. Top plate on In, because the bottom
 * plate couples to the substrate and In has no loop gain to reject it. The
-* bottom plate is x, joined to Out in collection and to paref in reset.
+* bottom plate is x, which the switches below join to Out or to paref.
 xcf   in   x    cap_cmim w=16.3u l=16.3u
 
 * reset phases
@@ -31,50 +31,67 @@ xps   in   rstn lead vdd  sg13_lv_pmos w=2u    l=0.13u ng=2
 xrd   lead out  vss  rppd w=0.5u l=19u
 xcd   lead out  cap_cmim w=26u l=26u
 
+* -----------------------------------------------------------------------------
+* Reference phases
+* -----------------------------------------------------------------------------
+
 * release delay
-* Long devices, so rstd trails rst by the gap between the reset gate and
-* the paref switch.
-xpd1  rstdn rst   vdd  vdd  sg13_lv_pmos w=1u    l=0.5u  ng=1
-xnd1  rstdn rst   vss  vss  sg13_lv_nmos w=0.5u  l=0.5u  ng=1
-xpd2  rstd  rstdn vdd  vdd  sg13_lv_pmos w=1u    l=0.5u  ng=1
-xnd2  rstd  rstdn vss  vss  sg13_lv_nmos w=0.5u  l=0.5u  ng=1
+* Long gates, so rstd falls well after the reset gate has opened.
+xpd1  rstdn rst   vdd  vdd  sg13_lv_pmos w=0.5u  l=1u    ng=1
+xnd1  rstdn rst   vss  vss  sg13_lv_nmos w=0.5u  l=1u    ng=1
+xpd2  rstd  rstdn vdd  vdd  sg13_lv_pmos w=0.5u  l=1u    ng=1
+xnd2  rstd  rstdn vss  vss  sg13_lv_nmos w=0.5u  l=1u    ng=1
 
-* hold while either rst or rstd is high, and only with lvl high
-xpc1  mc    rst   vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
-xpc2  c     rstd  mc   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
-xnc1  c     rst   vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
-xnc2  c     rstd  vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
-xpcb  cb    c     vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
-xncb  cb    c     vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
-xph1  holdb lvl   vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
-xph2  holdb cb    vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
-xnh1  holdb lvl   mh   vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
-xnh2  mh    cb    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
-xphi  hold  holdb vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
-xnhi  hold  holdb vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+* collect, c = NOR(rst, rstd)
+* Goes low with rst at once, high only once the delayed copy has fallen too.
+xpc1  c1   rst   vdd  vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
+xpc2  c    rstd  c1   vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
+xnc1  c    rst   vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xnc2  c    rstd  vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xpcb  cb   c     vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+xncb  cb   c     vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
-* non-overlapping pair
-xpx1  mx    hold  vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
-xpx2  phix  phipd mx   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
-xnx1  phix  hold  vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
-xnx2  phix  phipd vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
-xpp1  mp    holdb vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
-xpp2  phip  phixd mp   vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
-xnp1  phip  holdb vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
-xnp2  phip  phixd vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
-xpxa  phixb phix  vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
-xnxa  phixb phix  vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
-xpxb  phixd phixb vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
-xnxb  phixd phixb vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+* hold, NAND(lvl, cb) and its inverse
+* With lvl low, holdb stays high, so x stays on Out.
+xph1  holdb lvl  vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+xph2  holdb cb   vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+xnh1  holdb lvl  h1   vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+xnh2  h1   cb    vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+xphi  hold holdb vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+xnhi  hold holdb vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+
+* non-overlap latch
+* Each NOR waits for the other switch's delayed gate to be off.
+xpx1  px1  hold  vdd  vdd  sg13_lv_pmos w=2u    l=0.5u  ng=1
+xpx2  phix phipd px1  vdd  sg13_lv_pmos w=2u    l=0.5u  ng=1
+xnx1  phix hold  vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xnx2  phix phipd vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xpp1  pp1  holdb vdd  vdd  sg13_lv_pmos w=2u    l=0.5u  ng=1
+xpp2  phip phixd pp1  vdd  sg13_lv_pmos w=2u    l=0.5u  ng=1
+xnp1  phip holdb vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xnp2  phip phixd vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+
+* switch drivers
+xpxa  phixb phix  vdd  vdd  sg13_lv_pmos w=4u    l=0.13u ng=1
+xnxa  phixb phix  vss  vss  sg13_lv_nmos w=2u    l=0.13u ng=1
+xpxb  phixd phixb vdd  vdd  sg13_lv_pmos w=4u    l=0.13u ng=1
+xnxb  phixd phixb vss  vss  sg13_lv_nmos w=2u    l=0.13u ng=1
 xppa  phipb phip  vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
 xnpa  phipb phip  vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 xppb  phipd phipb vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
 xnpb  phipd phipb vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
-* x to Out and x to paref
-xnso  x     phixd out   vss  sg13_lv_nmos w=4u    l=0.13u ng=2
-xpso  x     phixb out   vdd  sg13_lv_pmos w=8u    l=0.13u ng=4
-xnsp  x     phipd paref vss  sg13_lv_nmos w=2u    l=0.13u ng=1
-xpsp  x     phipb paref vdd  sg13_lv_pmos w=4u    l=0.13u ng=2
+* x to Out
+* In series with Cf in both modes, so it must stay a few hundred ohms where
+* both halves are weakest, near 0.5 V at 1.08 V and -20 C. The PMOS sits in
+* its own n-well tied to x, which removes its body effect and took the cold
+* peak from 1.8 to 0.45 kohm.
+xnso  x    phixd out  vss  sg13_lv_nmos w=40u   l=0.13u ng=8
+xpso  x    phixb out  x    sg13_lv_pmos w=80u   l=0.13u ng=16
+
+* x to paref
+* Carries Cf's charge while reset is held, 16 kohm at most (6.5 ns on Cf).
+xnsp  x    phipd paref vss sg13_lv_nmos w=4u    l=0.13u ng=2
+xpsp  x    phipb paref vdd sg13_lv_pmos w=8u    l=0.13u ng=4
 
 .ends preamp_fb
