@@ -4,7 +4,9 @@
 
 # ---- device sizes (cells/preamp_amp.sp, cells/preamp_fb.sp) -----------------
 # w is the total width in um. A device with rows > 1 is drawn as that many
-# equal rows of fingers. xm2 and xma share their rows.
+# equal rows of fingers. xm2 and xma share their rows. Where a device of the
+# phase generator is wider than its row, it is drawn folded into ng fingers
+# of the same total width (xnxa, xpxa, xnxb, xpxb, xpx1, xpx2, xpp1, xpp2).
 #       name   model          w       l       ng    rows
 set mos_table {
         xm1    sg13_lv_nmos   2000    0.13    200   2
@@ -16,42 +18,42 @@ set mos_table {
         xm4    sg13_lv_pmos   200     2       40    2
         xns    sg13_lv_nmos   1.4     0.13    2     1
         xps    sg13_lv_pmos   2       0.13    2     1
-        xnso   sg13_lv_nmos   4       0.13    2     1
-        xpso   sg13_lv_pmos   8       0.13    4     1
-        xnsp   sg13_lv_nmos   2       0.13    1     1
-        xpsp   sg13_lv_pmos   4       0.13    2     1
+        xnso   sg13_lv_nmos   40      0.13    8     1
+        xpso   sg13_lv_pmos   80      0.13    16    1
+        xnsp   sg13_lv_nmos   4       0.13    2     1
+        xpsp   sg13_lv_pmos   8       0.13    4     1
         xni1   sg13_lv_nmos   0.5     0.13    1     1
         xpi1   sg13_lv_pmos   1       0.13    1     1
         xni2   sg13_lv_nmos   0.5     0.13    1     1
         xpi2   sg13_lv_pmos   1       0.13    1     1
-        xnd1   sg13_lv_nmos   0.5     0.5     1     1
-        xpd1   sg13_lv_pmos   1       0.5     1     1
-        xnd2   sg13_lv_nmos   0.5     0.5     1     1
-        xpd2   sg13_lv_pmos   1       0.5     1     1
+        xnd1   sg13_lv_nmos   0.5     1       1     1
+        xpd1   sg13_lv_pmos   0.5     1       1     1
+        xnd2   sg13_lv_nmos   0.5     1       1     1
+        xpd2   sg13_lv_pmos   0.5     1       1     1
         xnc1   sg13_lv_nmos   0.5     0.13    1     1
-        xpc1   sg13_lv_pmos   1       0.13    1     1
+        xpc1   sg13_lv_pmos   2       0.13    1     1
         xnc2   sg13_lv_nmos   0.5     0.13    1     1
-        xpc2   sg13_lv_pmos   1       0.13    1     1
+        xpc2   sg13_lv_pmos   2       0.13    1     1
         xncb   sg13_lv_nmos   0.5     0.13    1     1
         xpcb   sg13_lv_pmos   1       0.13    1     1
-        xnh1   sg13_lv_nmos   0.5     0.13    1     1
+        xnh1   sg13_lv_nmos   1       0.13    1     1
         xph1   sg13_lv_pmos   1       0.13    1     1
-        xnh2   sg13_lv_nmos   0.5     0.13    1     1
+        xnh2   sg13_lv_nmos   1       0.13    1     1
         xph2   sg13_lv_pmos   1       0.13    1     1
         xnhi   sg13_lv_nmos   0.5     0.13    1     1
         xphi   sg13_lv_pmos   1       0.13    1     1
         xnx1   sg13_lv_nmos   0.5     0.13    1     1
-        xpx1   sg13_lv_pmos   1       0.13    1     1
+        xpx1   sg13_lv_pmos   2       0.5     2     1
         xnx2   sg13_lv_nmos   0.5     0.13    1     1
-        xpx2   sg13_lv_pmos   1       0.13    1     1
-        xnxa   sg13_lv_nmos   0.5     0.13    1     1
-        xpxa   sg13_lv_pmos   1       0.13    1     1
-        xnxb   sg13_lv_nmos   0.5     0.13    1     1
-        xpxb   sg13_lv_pmos   1       0.13    1     1
+        xpx2   sg13_lv_pmos   2       0.5     2     1
+        xnxa   sg13_lv_nmos   2       0.13    4     1
+        xpxa   sg13_lv_pmos   4       0.13    4     1
+        xnxb   sg13_lv_nmos   2       0.13    4     1
+        xpxb   sg13_lv_pmos   4       0.13    4     1
         xnp1   sg13_lv_nmos   0.5     0.13    1     1
-        xpp1   sg13_lv_pmos   1       0.13    1     1
+        xpp1   sg13_lv_pmos   2       0.5     2     1
         xnp2   sg13_lv_nmos   0.5     0.13    1     1
-        xpp2   sg13_lv_pmos   1       0.13    1     1
+        xpp2   sg13_lv_pmos   2       0.5     2     1
         xnpa   sg13_lv_nmos   0.5     0.13    1     1
         xppa   sg13_lv_pmos   1       0.13    1     1
         xnpb   sg13_lv_nmos   0.5     0.13    1     1
@@ -304,14 +306,14 @@ set res_top [expr {$res_bottom + [dict get $res l] + 0.86}]
 place dev_xra rppd [dict create w [dict get $res w] l [dict get $res l] nx [dict get $res nx] \
     guard 0 bar 0 doports 0] pres $x_res [expr {$res_bottom + 0.43}]
 
-# Switches: NMOS on the tie under the last aux row, PMOS under N0. From the
-# left, the paref gate, the gate from x to Out and the reset gate, which
-# stands nearest the In column. Each NMOS sits under the inner columns of
-# its PMOS, so the joined columns carry one net from row to row.
+# Switches: NMOS on the tie under the last aux row, PMOS under N0, the
+# paref gate on the left and the reset gate beside the In column. Each NMOS
+# sits under the inner columns of its PMOS, so the joined columns carry one
+# net from row to row. The gate from x to Out is too tall for these rows and
+# stands under the generator.
 #       NMOS   PMOS   outer  inner  N gate  lane   P gate  lane
 set switch_table {
         xnsp   xpsp   paref  x      phipd   left   phipb   right
-        xnso   xpso   out    x      phixd   left   phixb   right
         xns    xps    lead   in     rst     right  rstn    right
 }
 set y_rn [expr {$y_t([expr {$n_tap - 1}]) + 1.05}]
@@ -348,42 +350,44 @@ foreach {n p outer inner gn ln gp lp} $switch_table {
     set x_sw [expr {[last $dev($p)] + 1.4}]
 }
 
-# The reset lead stands left of the switches, xcd under the generator and
-# xrd between them. The generator's ties and inputs reach the core's edge.
+# The gate from x to Out stands in one band under the tie row, xcd under it
+# and xrd beside xcd. The generator's ties and inputs reach the core's edge.
+set w_so    [expr {max([dict get $size(xnso) w], [dict get $size(xpso) w])}]
+set y_so    [expr {$y_t([expr {$n_tap - 1}]) - 0.75 - $w_so}]
 set cd_side [dict get $size(xcd) side]
 set x_rd    -2.5
 set x_cd    [expr {$x_rd - 1.0 - $cd_side}]
-set y_cd    [expr {$y_t([expr {$n_tap - 1}]) - 0.3 - $cd_side}]
-set x_edge  [expr {$x_cd + 0.5}]
+set y_cd    [expr {$y_so - 0.85 - $cd_side}]
+
 
 # Phase generator in two row pairs left of the switches, on the same tie and
 # n-tap rows. The lower pair shares the switches' channel, so its outputs
 # run straight to their gates, and the upper pair stands over N0. Each
 # column is one NMOS and one PMOS on one gate, named xn and xp with the
 # column's name. The nets are the lower device's drain and source, then the
-# upper device's, where tie goes to the row's tap and jump to the next jump
-# along the row (the series node of a NOR or NAND).
+# upper device's, where tie goes to the row's tap. The series nodes of the
+# NOR and NAND gates (mx, mp, mc, mh) are joined in Metal3 along their row.
 #       column gate   nets
 set lower_columns {
         i1     rstb   {rst   tie   rst   tie}
         i2     rst    {rstn  tie   rstn  tie}
-        x1     hold   {phix  tie   tie   jump}
-        x2     phipd  {phix  tie   jump  phix}
+        x1     hold   {phix  tie   tie   mx}
+        x2     phipd  {phix  tie   mx    phix}
         xa     phix   {phixb tie   phixb tie}
         xb     phixb  {phixd tie   phixd tie}
-        p1     holdb  {phip  tie   tie   jump}
-        p2     phixd  {phip  tie   jump  phip}
+        p1     holdb  {phip  tie   tie   mp}
+        p2     phixd  {phip  tie   mp    phip}
         pa     phip   {phipb tie   phipb tie}
         pb     phipb  {phipd tie   phipd tie}
 }
 set upper_columns {
         d1     rst    {rstdn tie   rstdn tie}
         d2     rstdn  {rstd  tie   rstd  tie}
-        c1     rst    {tie   jump  c     tie}
-        c2     rstd   {jump  c     c     tie}
+        c1     rst    {tie   mc    c     tie}
+        c2     rstd   {mc    c     c     tie}
         cb     c      {cb    tie   cb    tie}
-        h1     lvl    {holdb tie   holdb jump}
-        h2     cb     {holdb tie   jump  tie}
+        h1     lvl    {holdb tie   holdb mh}
+        h2     cb     {holdb tie   mh    tie}
         hi     holdb  {hold  tie   hold  tie}
 }
 #       net    level
@@ -398,32 +402,41 @@ set upper_levels {
         rstd   B2     holdb  B2     lvl    B3
 }
 
+set series_nets {mx mp mc mh}
+
 proc column_step {column} {
     global size
-    set nf [expr {max([dict get $size(xn$column) nf], [dict get $size(xp$column) nf])}]
-    expr {1.3 + $nf * [pitch xn$column]}
+    set reach 0
+    foreach name [list xn$column xp$column] {
+        set reach [expr {max($reach, [dict get $size($name) nf] * [pitch $name])}]
+    }
+    expr {1.3 + $reach}
 }
 set width_lower -1.3
 foreach {column gate nets} $lower_columns {
     set width_lower [expr {$width_lower + [column_step $column]}]
 }
 set x_gen [expr {-5.2 - 0.85 - $width_lower}]
+set x_left [expr {min($x_cd, $x_gen - 3.0)}]
+set x_edge [expr {$x_left + 0.5}]
 
-set w_gn 0
-set w_gp 0
-foreach {column gate nets} [concat $lower_columns $upper_columns] {
-    set w_gn [expr {max($w_gn, [dict get $size(xn$column) w])}]
-    set w_gp [expr {max($w_gp, [dict get $size(xp$column) w])}]
+foreach pair {lower upper} {
+    set w_gn($pair) 0
+    set w_gp($pair) 0
+    foreach {column gate nets} [set ${pair}_columns] {
+        set w_gn($pair) [expr {max($w_gn($pair), [dict get $size(xn$column) w])}]
+        set w_gp($pair) [expr {max($w_gp($pair), [dict get $size(xp$column) w])}]
+    }
 }
-if {$lv(A0) < $y_rn + $w_gn + 0.85} { error "the generator's NMOS reach its lowest track" }
-if {$lv(A9) > $y_n0 - 0.75 - $w_gp - 0.85} { error "the generator's PMOS reach its highest track" }
+if {$lv(A0) < $y_rn + $w_gn(lower) + 0.85} { error "the generator's NMOS reach its lowest track" }
+if {$lv(A9) > $y_n0 - 0.75 - $w_gp(lower) - 0.85} { error "the generator's PMOS reach its highest track" }
 
 # upper pair: PMOS over N0, channel, NMOS under their own tie
 set y_up_p [expr {$y_n0 + 0.86 + 0.75}]
-set y_b0 [expr {$y_up_p + $w_gp + 1.0}]
+set y_b0 [expr {$y_up_p + $w_gp(upper) + 1.0}]
 for {set k 0} {$k < 4} {incr k} { set lv(B$k) [expr {$y_b0 + $k * $pitch_track}] }
 set y_up_n [expr {$lv(B3) + 1.0}]
-set y_t_up [expr {$y_up_n + $w_gn + 0.75}]
+set y_t_up [expr {$y_up_n + $w_gn(upper) + 0.75}]
 
 # capacitors in the In column: Cf at its foot beside the input device, xcc
 # under the reset gate, the Out capacitor at its head
@@ -666,8 +679,7 @@ proc tie_col {dev k edge} {
 
 # One column of the generator from its lane at x. Returns the next lane.
 proc gate_column {pair column gate nets x} {
-    global size jumps y_rn y_n0 y_t y_up_p y_up_n y_t_up n_tap
-    lassign $nets lower_d lower_s upper_d upper_s
+    global size series_nets series y_rn y_n0 y_t y_up_p y_up_n y_t_up n_tap
     if {$pair eq "lower"} {
         set names [list xn$column xp$column]
         set y_lower $y_rn
@@ -681,30 +693,46 @@ proc gate_column {pair column gate nets x} {
     }
     set x_dev [expr {$x + 0.55}]
     set devices {}
-    foreach name $names y [list $y_lower $y_upper] gate_side {top bottom} d [list $lower_d $upper_d] s [list $lower_s $upper_s] {
+    foreach name $names y [list $y_lower $y_upper] side {top bottom} k {0 2} {
+        set d [lindex $nets $k]
+        set s [lindex $nets [expr {$k + 1}]]
         set extra {}
         if {$d eq "tie"} { dict set extra viadrn 0 }
         if {$s eq "tie"} { dict set extra viasrc 0 }
-        lappend devices [mos $name $x_dev $y $gate_side "" $extra]
+        lappend devices [mos $name $x_dev $y $side "" $extra]
     }
     lassign $devices lower upper
 
-    foreach k {0 1} {
-        set a [lindex $nets $k]
-        set b [lindex $nets [expr {$k + 2}]]
-        set x_col [col $lower $k]
-        if {$a eq $b && $a ni {tie jump}} {
-            join_rows $pair $a $x_col $lower $upper
-            continue
+    # net of each column, drains on the even ones
+    set columns {}
+    foreach dev $devices k {0 2} {
+        set list {}
+        for {set c 0} {$c <= [dict get $dev nf]} {incr c} {
+            lappend list [lindex $nets [expr {$k + $c % 2}]]
         }
-        foreach net [list $a $b] dev [list $lower $upper] edge $edges {
-            set row [expr {$dev eq $lower ? "$pair,lower" : "$pair,upper"}]
+        lappend columns $list
+    }
+    lassign $columns lower_nets upper_nets
+
+    set joined {}
+    for {set c 0} {$c <= min([dict get $lower nf], [dict get $upper nf])} {incr c} {
+        set net [lindex $lower_nets $c]
+        if {$net eq [lindex $upper_nets $c] && $net ne "tie" && $net ni $series_nets
+            && abs([col $lower $c] - [col $upper $c]) < 0.01} {
+            join_rows $pair $net [col $lower $c] $lower $upper
+            lappend joined $c
+        }
+    }
+    foreach dev $devices list $columns edge $edges row {lower upper} {
+        for {set c 0} {$c <= [dict get $dev nf]} {incr c} {
+            if {$c in $joined} { continue }
+            set net [lindex $list $c]
             if {$net eq "tie"} {
-                tie_col $dev $k $edge
-            } elseif {$net eq "jump"} {
-                lappend jumps($row) $x_col [expr {[dict get $dev y] + [dict get $dev w] / 2.0}]
+                tie_col $dev $c $edge
+            } elseif {$net in $series_nets} {
+                lappend series($net) [col $dev $c] [expr {[dict get $dev y] + [dict get $dev w] / 2.0}]
             } else {
-                land $pair $net $x_col [expr {$dev eq $lower ? [top $dev] - 0.1 : [dict get $dev y] + 0.1}]
+                land $pair $net [col $dev $c] [expr {$row eq "lower" ? [top $dev] - 0.1 : [dict get $dev y] + 0.1}]
             }
         }
     }
@@ -714,7 +742,7 @@ proc gate_column {pair column gate nets x} {
     rect m1 [expr {$x - 0.15}] [strip $lower] [expr {$x + 0.15}] [strip $upper]
     stack $x [level $pair $gate] 1 3
     touch $pair $gate $x
-    return [expr {[last $lower] + 0.6}]
+    return [expr {max([last $lower], [last $upper]) + 0.6}]
 }
 
 # ---- switches ---------------------------------------------------------------
@@ -740,11 +768,6 @@ foreach {n p outer inner gn ln gp lp} $switch_table {
 # In on the middle column of the reset gate, on to the In column
 touch lower in $x_in
 
-# Out from the middle of the x to Out gate up to the bus
-set x_so [mid $dev(xpso) 1]
-stack $x_so $lv(L5) 3 5
-touch lower out $x_so
-
 # ---- phase generator --------------------------------------------------------
 set x $x_gen
 foreach {column gate nets} $lower_columns {
@@ -757,11 +780,15 @@ foreach {column gate nets} $upper_columns {
 }
 set x_up_right [expr {$x - 0.6}]
 
-# series nodes, each pair of jumps joined in Metal2 across the row
-foreach row [array names jumps] {
-    foreach {x1 y x2 -} $jumps($row) {
-        rect m2 [expr {$x1 - 0.1}] [expr {$y - 0.1}] [expr {$x2 + 0.1}] [expr {$y + 0.1}]
+# series nodes in Metal3 across their row, over the columns between
+foreach net [array names series] {
+    set xs {}
+    foreach {x y} $series($net) {
+        lappend xs $x
+        via2 $x $y
     }
+    set xs [lsort -real $xs]
+    rect m3 [expr {[lindex $xs 0] - 0.25}] [expr {$y - 0.25}] [expr {[lindex $xs end] + 0.25}] [expr {$y + 0.25}]
 }
 
 # links between the pairs in Metal4: rst up at the generator's left end,
@@ -782,7 +809,7 @@ link hold  [expr {$x_up_right + 1.45}] hold hold
 # upper pair's tie, joined to the lower tie row in Metal4
 set x_vss_link [expr {$x_gen - 1.6}]
 ptap [expr {$x_gen - 2.0}] [expr {$x_up_right + 2.0}] $y_t_up
-rect nwell [expr {$x_gen - 2.0}] $y_n0 [expr {$x_up_right + 2.0}] [expr {$y_up_p + $w_gp + 0.4}]
+rect nwell [expr {$x_gen - 2.0}] $y_n0 [expr {$x_up_right + 2.0}] [expr {$y_up_p + $w_gp(upper) + 0.4}]
 foreach y [list [expr {$y_t([expr {$n_tap - 1}]) + 0.15}] [expr {$y_t_up + 0.15}]] {
     stack $x_vss_link $y 1 4
 }
@@ -793,18 +820,53 @@ rect m4 [expr {$x_vss_link - 0.23}] [expr {$y_t([expr {$n_tap - 1}]) + 0.15}] \
 set x_entry [expr {$x_gen - 2.4}]
 foreach {channel net} {lower rstb lower paref upper lvl} {
     set y [level $channel $net]
-    rect m2 $x_cd [expr {$y - 0.23}] $x_entry [expr {$y + 0.23}]
+    rect m2 $x_left [expr {$y - 0.23}] $x_entry [expr {$y + 0.23}]
     stack $x_entry $y 2 3
     touch $channel $net $x_entry
 }
 
-# Cf's bottom plate (x) out to the left and up to its track, 0.6 um from
-# xcc's plate (M5.f)
+# Cf's bottom plate (x) out to the left and up to the paref gate's track,
+# 0.6 um from xcc's plate (M5.f)
 set x_xr -0.9
-rect m5 [expr {$x_xr - 0.3}] [expr {$y_cf + 1.0}] 1.0 [expr {$y_cf + 2.2}]
-rect m5 [expr {$x_xr - 0.3}] [expr {$y_cf + 1.0}] [expr {$x_xr + 0.3}] $lv(L4)
+rect m5 [expr {$x_xr - 0.3}] [expr {$y_cf + 8.0}] 1.0 [expr {$y_cf + 9.2}]
+rect m5 [expr {$x_xr - 0.3}] [expr {$y_cf + 8.0}] [expr {$x_xr + 0.3}] $lv(L4)
 stack $x_xr $lv(L4) 3 5
 touch lower x $x_xr
+
+# ---- gate from x to Out -----------------------------------------------------
+# NMOS on the right beside the Out riser, the PMOS left of it in an n-well
+# of its own, tied to x by an n-tap column at its left end. Metal3 straps
+# cross both, x above and Out below, as in the amplifier's rows. Each gate
+# rises in Metal4 from under its device to its track in the generator.
+set dev(xnso) [mos xnso [expr {-5.0 - [span xnso]}] $y_so bottom "" {viadrn -45 viasrc +45}]
+set x_pso [expr {[dict get $dev(xnso) x] - 1.6 - [span xpso]}]
+set dev(xpso) [mos xpso $x_pso $y_so bottom "" {viadrn -45 viasrc +45}]
+set x_tie [expr {$x_pso - 1.5}]
+rect nwell [expr {$x_tie - 0.45}] [expr {$y_so - 0.45}] [expr {[dict get $dev(xpso) right] + 0.45}] \
+    [expr {$y_so + $w_so + 0.35}]
+rect nsd [expr {$x_tie - 0.07}] [expr {$y_so + 0.23}] [expr {$x_tie + 0.93}] [expr {$y_so + $w_so - 0.23}]
+rect m1 [expr {$x_tie - 0.05}] [expr {$y_so + 0.3}] [expr {$x_tie + 0.91}] [expr {$y_so + $w_so - 0.3}]
+rect nsc $x_tie [expr {$y_so + 0.3}] [expr {$x_tie + 0.86}] [expr {$y_so + $w_so - 0.3}]
+
+set y_xs [expr {$y_so + 0.75 * $w_so}]
+set y_os [expr {$y_so + 0.25 * $w_so}]
+set x_out_riser [expr {$x_cd + $cd_side - 0.5}]
+strap $dev(xpso) 0 $y_xs 0.5 [expr {$x_tie + 0.2}] [expr {[last $dev(xpso)] + 0.3}]
+strap $dev(xnso) 0 $y_xs 0.5 [expr {[last $dev(xpso)] + 0.3}] [expr {$x_xr + 0.23}]
+stack [expr {$x_tie + 0.43}] $y_xs 1 3
+stack $x_xr $y_xs 3 5
+strap $dev(xpso) 1 $y_os 0.5 "" [expr {[last $dev(xpso)] + 0.3}]
+strap $dev(xnso) 1 $y_os 0.5 [expr {[last $dev(xpso)] + 0.3}] [expr {$x_out_riser + 0.23}]
+stack $x_out_riser $y_os 3 5
+
+foreach name {xnso xpso} net {phixd phixb} {
+    set x [mid $dev($name) [expr {[dict get $dev($name) nf] / 2 - 1}]]
+    set y [tap $dev($name) $x 4]
+    set y_track [level lower $net]
+    rect m4 [expr {$x - 0.23}] $y [expr {$x + 0.23}] $y_track
+    stack $x $y_track 3 4
+    touch lower $net $x
+}
 
 # ---- tracks, drawn ----------------------------------------------------------
 foreach key [lsort [array names landings]] {
@@ -881,9 +943,9 @@ flatten preamp_core
 load preamp_core
 pin in    m3 $x_in [expr {$y_in - 1.0}]
 pin out   m5 [expr {$x_dev + 5.0}] $y_bus
-pin rstb  m2 [expr {$x_cd + 0.25}] [level lower rstb]
-pin lvl   m2 [expr {$x_cd + 0.25}] [level upper lvl]
-pin paref m2 [expr {$x_cd + 0.25}] [level lower paref]
+pin rstb  m2 [expr {$x_left + 0.25}] [level lower rstb]
+pin lvl   m2 [expr {$x_left + 0.25}] [level upper lvl]
+pin paref m2 [expr {$x_left + 0.25}] [level lower paref]
 pin vbp   m2 $x_vbp [expr {([strip $m4a] + [strip $m4b]) / 2.0}]
 pin vbpc  m2 [expr {$x_in + 0.3}] [strip $m3]
 pin vbnc  m4 $x_vbnc [expr {$y_top - 0.3}]
