@@ -118,7 +118,7 @@ proc moved {point {block bw}} {
 set vdd_row {50.30 51.16}
 set vss_row {36.56 36.86}
 set out_plate_x 2.0
-set in_level 4.0
+set in_level 0.85
 
 # ---- Out --------------------------------------------------------------------
 lassign [moved [at $bw out]] x y_out
