@@ -327,7 +327,7 @@ foreach {n p outer inner gn ln gp lp} $switch_table {
 }
 set y_rp [expr {$y_n0 - 0.75 - $w_p}]
 
-# channel levels: A below the switches' tracks and A9 above, for the
+# channel levels, L0 to L7 shared with the switches, A0, A1 and A9 for the
 # generator alone
 set pitch_track 0.8
 set y_l0 [expr {$y_rn + $w_n + 1.0}]
@@ -358,7 +358,6 @@ set cd_side [dict get $size(xcd) side]
 set x_rd    -2.5
 set x_cd    [expr {$x_rd - 1.0 - $cd_side}]
 set y_cd    [expr {$y_so - 0.85 - $cd_side}]
-
 
 # Phase generator in two row pairs left of the switches, on the same tie and
 # n-tap rows. The lower pair shares the switches' channel, so its outputs
@@ -394,7 +393,7 @@ set upper_columns {
 set lower_levels {
         rstb   A0     phip   A0     hold   A1     phipd  L0     in     L0
         phixd  L1     lead   L1     rst    L2     paref  L3     phix   L4
-        x      L4     phipb  L5     out    L5     phixb  L6     rstn   L7
+        x      L4     phipb  L5     phixb  L6     rstn   L7
         holdb  A9
 }
 set upper_levels {
@@ -773,7 +772,6 @@ set x $x_gen
 foreach {column gate nets} $lower_columns {
     set x [gate_column lower $column $gate $nets $x]
 }
-set x_gen_right [expr {$x - 0.6}]
 set x $x_gen
 foreach {column gate nets} $upper_columns {
     set x [gate_column upper $column $gate $nets $x]
@@ -791,20 +789,20 @@ foreach net [array names series] {
     rect m3 [expr {[lindex $xs 0] - 0.25}] [expr {$y - 0.25}] [expr {[lindex $xs end] + 0.25}] [expr {$y + 0.25}]
 }
 
-# links between the pairs in Metal4: rst up at the generator's left end,
-# hold and holdb down past its right end
-proc link {net x lower_net upper_net} {
-    set y1 [level lower $lower_net]
-    set y2 [level upper $upper_net]
+# links between the pairs in Metal4, rst at the generator's left end, hold
+# and holdb past the upper pair's right end
+proc link {net x} {
+    set y1 [level lower $net]
+    set y2 [level upper $net]
     stack $x $y1 3 4
     stack $x $y2 3 4
     rect m4 [expr {$x - 0.23}] $y1 [expr {$x + 0.23}] $y2
-    touch lower $lower_net $x
-    touch upper $upper_net $x
+    touch lower $net $x
+    touch upper $net $x
 }
-link rst   [expr {$x_gen - 0.8}] rst rst
-link holdb [expr {$x_up_right + 0.7}] holdb holdb
-link hold  [expr {$x_up_right + 1.45}] hold hold
+link rst   [expr {$x_gen - 0.8}]
+link holdb [expr {$x_up_right + 0.7}]
+link hold  [expr {$x_up_right + 1.45}]
 
 # upper pair's tie, joined to the lower tie row in Metal4
 set x_vss_link [expr {$x_gen - 1.6}]
