@@ -18,8 +18,8 @@ set mos_table {
         xm4    sg13_lv_pmos   200     2       40    2
         xns    sg13_lv_nmos   1.4     0.13    2     1
         xps    sg13_lv_pmos   2       0.13    2     1
-        xnso   sg13_lv_nmos   40      0.13    8     1
-        xpso   sg13_lv_pmos   80      0.13    16    1
+        xnso   sg13_lv_nmos   30      0.13    6     1
+        xpso   sg13_lv_pmos   60      0.13    12    1
         xnsp   sg13_lv_nmos   4       0.13    2     1
         xpsp   sg13_lv_pmos   8       0.13    4     1
         xni1   sg13_lv_nmos   0.5     0.13    1     1
@@ -792,6 +792,8 @@ foreach net [array names series] {
 # links between the pairs in Metal4, rst at the generator's left end, hold
 # and holdb past the upper pair's right end
 proc link {net x} {
+    global link_x
+    lappend link_x $x
     set y1 [level lower $net]
     set y2 [level upper $net]
     stack $x $y1 3 4
@@ -806,6 +808,7 @@ link hold  [expr {$x_up_right + 1.45}]
 
 # upper pair's tie, joined to the lower tie row in Metal4
 set x_vss_link [expr {$x_gen - 1.6}]
+lappend link_x $x_vss_link
 ptap [expr {$x_gen - 2.0}] [expr {$x_up_right + 2.0}] $y_t_up
 rect nwell [expr {$x_gen - 2.0}] $y_n0 [expr {$x_up_right + 2.0}] [expr {$y_up_p + $w_gp(upper) + 0.4}]
 foreach y [list [expr {$y_t([expr {$n_tap - 1}]) + 0.15}] [expr {$y_t_up + 0.15}]] {
@@ -857,8 +860,24 @@ strap $dev(xpso) 1 $y_os 0.5 "" [expr {[last $dev(xpso)] + 0.3}]
 strap $dev(xnso) 1 $y_os 0.5 [expr {[last $dev(xpso)] + 0.3}] [expr {$x_out_riser + 0.23}]
 stack $x_out_riser $y_os 3 5
 
+# Each gate rises from the finger nearest the middle that keeps 0.8 um
+# from the generator's links.
 foreach name {xnso xpso} net {phixd phixb} {
-    set x [mid $dev($name) [expr {[dict get $dev($name) nf] / 2 - 1}]]
+    set nf [dict get $dev($name) nf]
+    set x ""
+    for {set step 0} {$step < $nf && $x eq ""} {incr step} {
+        foreach k [list [expr {$nf / 2 - 1 - $step}] [expr {$nf / 2 - 1 + $step}]] {
+            if {$k < 0 || $k >= $nf || $x ne ""} { continue }
+            set candidate [mid $dev($name) $k]
+            set clear 1
+            foreach other $link_x {
+                if {abs($other - $candidate) < 0.8} { set clear 0 }
+            }
+            if {$clear} { set x $candidate }
+        }
+    }
+    if {$x eq ""} { error "no finger of $name clears the generator's links" }
+    lappend link_x $x
     set y [tap $dev($name) $x 4]
     set y_track [level lower $net]
     rect m4 [expr {$x - 0.23}] $y [expr {$x + 0.23}] $y_track
