@@ -1030,9 +1030,9 @@ channel's rows run on the layouts as drawn.
 
 The first drawing of the mode placed the gate from x to Out beside the
 paref gate in the reset rows, at the first-cut size. At the circuit's size
-(40 um and 80 um in 5 um fingers, the PMOS in an n-well on x) it no longer
-fits those rows, and two faults of the drawing were found by sign-off on
-the way.
+(30 um and 60 um in 5 um fingers, the PMOS in an n-well on x) it no longer
+fits those rows, and three faults of the drawing were found by sign-off
+on the way.
 
 * KLayout's deck flagged M5.f twice. The Metal5 riser that carries x from
   Cf's bottom plate ran 1 um wide at 0.3 um from xcc's bottom plate, and a
@@ -1041,13 +1041,19 @@ the way.
   channel's LVS merged the reset lead with In (the core alone matched).
   The channel's TopMetal1 bar for In still entered at its old height and
   touched xcd's top plate.
+* When the gate shrank from 40/80 um to 30/60 um, the Metal4 rise of
+  phixb from its middle finger landed 0.45 um from the link that carries
+  hold down from the generator's upper pair, and the core's LVS found
+  phixb and hold on one net.
 
 Fix: the gate from x to Out stands in a band of its own under the
 generator's tie row, NMOS beside the Out riser and PMOS in its own n-well
 with an n-tap column on x, with Metal3 straps for x and Out across both as
 in the amplifier's rows. The riser of x is 0.6 um wide and 0.6 um from
-xcc. In enters the channel at 0.85 um, 1.66 um under xcd's top plate. The
+xcc. In enters the channel at 0.85 um, 1.66 um under xcd's top plate. Each
+gate of the switch rises from the finger nearest its middle that keeps
+0.8 um from every link of the generator. The
 core and the channel then passed DRC, LVS and the rule script
 (signoff run on signoff/core.toml and signoff/channel.toml), and the
-extracted channel gave 2.064 mV/fC and 38.4 ns at typical with lvl low
+extracted channel gave 2.064 mV/fC and 37.9 ns at typical with lvl low
 (signoff sim, tran testbench).
