@@ -1052,8 +1052,7 @@ with an n-tap column on x, with Metal3 straps for x and Out across both as
 in the amplifier's rows. The riser of x is 0.6 um wide and 0.6 um from
 xcc. In enters the channel at 0.85 um, 1.66 um under xcd's top plate. Each
 gate of the switch rises from the finger nearest its middle that keeps
-0.8 um from every link of the generator. The
-core and the channel then passed DRC, LVS and the rule script
-(signoff run on signoff/core.toml and signoff/channel.toml), and the
-extracted channel gave 2.064 mV/fC and 37.9 ns at typical with lvl low
-(signoff sim, tran testbench).
+0.8 um from every link of the generator. The core and the channel then
+passed DRC, LVS and the rule script (signoff run on signoff/core.toml and
+signoff/channel.toml), and the extracted channel gave 2.064 mV/fC and
+37.9 ns at typical with lvl low (signoff sim, tran testbench).
