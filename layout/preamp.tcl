@@ -153,7 +153,7 @@ rect m1 [expr {$x_vss - 0.3}] $y1 $x_row $y2
 set y_row [expr {($y1 + $y2) / 2.0}]
 rect m1 [expr {$x_vss - 0.3}] [expr {$y_row - 0.3}] [expr {$x_vss + 0.3}] [expr {$y_row + 0.3}]
 stack $x_vss $y_row 1 3
-set pin_vss [list $x_vss $y_row]
+set pin_vss [list [expr {$x_vss + 1.0}] $y_row]
 lassign [moved [at $bw vss]] x y
 rect m1 $x [expr {$y - 0.15}] [expr {$x_vss + 0.3}] [expr {$y + 0.15}]
 stack $x_vss $y 1 3
