@@ -1,0 +1,66 @@
+paref_tracking: baseline after release against paref, lvl mode
+* -----------------------------------------------------------------------------
+* paref_tracking.sp  Baseline slope against the reset reference
+* -----------------------------------------------------------------------------
+.param paref=0.5 cdet=50p
+.include cells/preamp.sp
+.option method=gear reltol=1e-4
+
+* channel and board
+vdd    vdd   0     {vdd}
+xdut   in    out   rstb bw0  bw1  lvl  paref rset vdd  0    preamp
+rset   rset  0     4.22k
+xcl    out   0     cap_cmim w=14.1u l=14.1u
+* pad route
+xcin   in    0     cap_cmim w=4.2u  l=4.2u
+
+* controls through 1 kohm, 200 ps edges
+vrst   rsts  0     pwl(0 0 2u 0 2.0002u {vdd})
+rrst   rsts  rstb  1k
+rbw0   bw0   0     1k
+rbw1   bw1   0     1k
+rlvl   vdd   lvl   1k
+vparef paref 0     {paref}
+
+* strip, no charge
+cdet   in    0     {cdet}
+
+.control
+save out paref
+
+* reset level
+op
+let center = v(paref)
+let held_mv = v(out)*1e3
+echo "held_mv = $&held_mv"
+
+* two references 50 mV apart
+* Out ramps with the leakage on In once reset opens, so each baseline is
+* extrapolated back to the release from two windows after it has settled.
+let low = center - 25m
+let high = center + 25m
+set low = "$&low"
+set high = "$&high"
+
+alter vparef dc = $low
+tran 0.1n 3u 1.9u 1n
+meas tran early avg v(out) from=2.5u to=2.6u
+meas tran late  avg v(out) from=2.9u to=2.999u
+let base = late - (late - early)*(2.9495u - 2.0001u)/(2.9495u - 2.55u)
+set base_low = "$&base"
+
+alter vparef dc = $high
+tran 0.1n 3u 1.9u 1n
+meas tran early avg v(out) from=2.5u to=2.6u
+meas tran late  avg v(out) from=2.9u to=2.999u
+let base = late - (late - early)*(2.9495u - 2.0001u)/(2.9495u - 2.55u)
+set base_high = "$&base"
+
+let base_low_mv = $base_low*1e3
+let base_high_mv = $base_high*1e3
+let tracking_v_v = ($base_high - $base_low)/($high - $low)
+echo "base_low_mv = $&base_low_mv"
+echo "base_high_mv = $&base_high_mv"
+echo "tracking_v_v = $&tracking_v_v"
+.endc
+.end
