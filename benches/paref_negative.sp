@@ -1,15 +1,16 @@
-negative_range: largest negative charge within 3 % of the +12 fC gain, lvl mode
+negative_range: largest negative charge within 3 % of the -12 fC gain, lvl mode
 * -----------------------------------------------------------------------------
 * paref_negative.sp  Charge gain against negative charge
 * -----------------------------------------------------------------------------
 .param paref=0.5 cdet=50p
-.param q1=12f   q2=-12f  q3=-20f  q4=-30f  q5=-40f
-.param q6=-50f  q7=-60f  q8=-70f  q9=-80f  q10=-90f
-.param q11=-100f q12=-120f q13=-150f q14=-200f
+.param q1=12f   q2=-2f   q3=-5f   q4=-12f  q5=-20f
+.param q6=-30f  q7=-40f  q8=-50f  q9=-60f  q10=-70f
+.param q11=-80f q12=-90f q13=-100f q14=-120f q15=-150f
+.param q16=-200f
 .param v1={q1*300/cdet}   v2={q2*300/cdet}   v3={q3*300/cdet}   v4={q4*300/cdet}
 .param v5={q5*300/cdet}   v6={q6*300/cdet}   v7={q7*300/cdet}   v8={q8*300/cdet}
 .param v9={q9*300/cdet}   v10={q10*300/cdet} v11={q11*300/cdet} v12={q12*300/cdet}
-.param v13={q13*300/cdet} v14={q14*300/cdet}
+.param v13={q13*300/cdet} v14={q14*300/cdet} v15={q15*300/cdet} v16={q16*300/cdet}
 .include cells/preamp.sp
 .option method=gear reltol=1e-4
 
@@ -37,7 +38,9 @@ vrst   rsts  0     pwl(0 0
 +                   53u 0 53.0002u  {vdd}  55u {vdd} 55.0002u  0
 +                   58u 0 58.0002u  {vdd}  60u {vdd} 60.0002u  0
 +                   63u 0 63.0002u  {vdd}  65u {vdd} 65.0002u  0
-+                   68u 0 68.0002u  {vdd})
++                   68u 0 68.0002u  {vdd}  70u {vdd} 70.0002u  0
++                   73u 0 73.0002u  {vdd}  75u {vdd} 75.0002u  0
++                   78u 0 78.0002u  {vdd})
 rrst   rsts  rstb  1k
 rbw0   bw0   0     1k
 rbw1   bw1   0     1k
@@ -45,8 +48,8 @@ rlvl   vdd   lvl   1k
 vparef paref 0     {paref}
 
 * charge injection
-* The first cycle is the +12 fC reference, then negative charge (falling
-* steps) up to 200 fC, well beyond the upper clip of Out.
+* A +12 fC cycle comes first, then negative charge (falling steps) up to
+* 200 fC, well beyond the upper clip of Out.
 vcpf   cpf   0     {cdet*1e12}
 vinj   inj   0     pwl(0 0
 +                    4u 0 4.0001u   {v1}   5.5u {v1}  5.5001u   0
@@ -62,17 +65,19 @@ vinj   inj   0     pwl(0 0
 +                   54u 0 54.0001u  {v11} 55.5u {v11} 55.5001u  0
 +                   59u 0 59.0001u  {v12} 60.5u {v12} 60.5001u  0
 +                   64u 0 64.0001u  {v13} 65.5u {v13} 65.5001u  0
-+                   69u 0 69.0001u  {v14})
++                   69u 0 69.0001u  {v14} 70.5u {v14} 70.5001u  0
++                   74u 0 74.0001u  {v15} 75.5u {v15} 75.5001u  0
++                   79u 0 79.0001u  {v16})
 rdiv1  inj   div   2990
 rdiv2  div   0     10
 cdet   div   in    {cdet}
 
 .control
 save out inj cpf
-tran 1n 69.6u 0 2n
+tran 1n 79.6u 0 2n
 
 * gain of each cycle, ramp removed
-let cycles = 14
+let cycles = 16
 let charges = vector(cycles)
 let gain = vector(cycles)
 let k = 0
@@ -102,26 +107,41 @@ while k < cycles
   let k = k + 1
 end
 
-* first cycle past 3 %, interpolated back to the crossing
-let deviation = abs(gain - gain[0])/gain[0]*100
-let range_fc = 0
-let k = 1
-while k < cycles
-  if deviation[k] > 3
-    if k = 1
-      let range_fc = 0
-    else
-      let fraction = (3 - deviation[k-1])/(deviation[k] - deviation[k-1])
-      let range_fc = abs(charges[k-1] + fraction*(charges[k] - charges[k-1]))
+* negative range
+* The reference is the -12 fC gain, as the linearity row takes the 12 fC
+* gain of its own polarity. The range ends at the first charge past 3 %,
+* interpolated back to the crossing. The figure against the +12 fC gain is
+* printed too.
+let deviation = vector(cycles)
+let limits = vector(2)
+let references = vector(2)
+let references[0] = gain[3]
+let references[1] = gain[0]
+let r = 0
+while r < 2
+  let deviation = abs(gain - references[r])/references[r]*100
+  let limits[r] = abs(charges[cycles-1])
+  let k = 1
+  while k < cycles
+    if deviation[k] > 3
+      if k = 1
+        let limits[r] = 0
+      else
+        let fraction = (3 - deviation[k-1])/(deviation[k] - deviation[k-1])
+        let limits[r] = abs(charges[k-1] + fraction*(charges[k] - charges[k-1]))
+      end
+      break
     end
-    break
+    let k = k + 1
   end
-  let k = k + 1
+  if k = cycles
+    echo "paref_negative: the gain stays within 3 % up to the last charge"
+  end
+  let r = r + 1
 end
-if k = cycles
-  echo "paref_negative: the gain stays within 3 % up to the last charge"
-  let range_fc = abs(charges[cycles-1])
-end
+let range_fc = limits[0]
+let range_plus_fc = limits[1]
 echo "range_fc = $&range_fc"
+echo "range_plus_fc = $&range_plus_fc"
 .endc
 .end
