@@ -2,7 +2,7 @@ paref_linearity: gain for +2 to +40 fC into a 50 pF strip, lvl mode
 * -----------------------------------------------------------------------------
 * paref_linearity.sp  Charge gain against positive charge
 * -----------------------------------------------------------------------------
-.param paref=0.5 cdet=50p
+.param paref=0.46 cdet=50p
 .param q1=2f  q2=5f  q3=12f q4=20f q5=30f q6=40f
 .param v1={q1*300/cdet} v2={q2*300/cdet} v3={q3*300/cdet}
 .param v4={q4*300/cdet} v5={q5*300/cdet} v6={q6*300/cdet}

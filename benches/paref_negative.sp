@@ -2,7 +2,7 @@ negative_range: largest negative charge within 3 % of the -12 fC gain, lvl mode
 * -----------------------------------------------------------------------------
 * paref_negative.sp  Charge gain against negative charge
 * -----------------------------------------------------------------------------
-.param paref=0.5 cdet=50p
+.param paref=0.46 cdet=50p
 .param q1=12f   q2=-2f   q3=-5f   q4=-12f  q5=-20f
 .param q6=-30f  q7=-40f  q8=-50f  q9=-60f  q10=-70f
 .param q11=-80f q12=-90f q13=-100f q14=-120f q15=-150f

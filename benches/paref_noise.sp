@@ -2,7 +2,7 @@ paref_noise: equivalent noise charge at 50 pF, reset open, lvl mode
 * -----------------------------------------------------------------------------
 * paref_noise.sp  Output noise at the reference baseline, and charge gain
 * -----------------------------------------------------------------------------
-.param paref=0.5 cdet=50p
+.param paref=0.46 cdet=50p
 .param open=0 shift=0
 .include cells/preamp.sp
 .option method=gear reltol=1e-4

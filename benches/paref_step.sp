@@ -2,7 +2,7 @@ paref_step: gain, rise time and dead time for +12 fC into a 50 pF strip, lvl mod
 * -----------------------------------------------------------------------------
 * paref_step.sp  Positive charge step and reset dead time
 * -----------------------------------------------------------------------------
-.param paref=0.5 q=12f cdet=50p
+.param paref=0.46 q=12f cdet=50p
 .param vstep={q*3000/10/cdet}
 .include cells/preamp.sp
 .option method=gear reltol=1e-4

@@ -2,7 +2,7 @@ paref_tracking: baseline after release against paref, lvl mode
 * -----------------------------------------------------------------------------
 * paref_tracking.sp  Baseline slope against the reset reference
 * -----------------------------------------------------------------------------
-.param paref=0.5 cdet=50p
+.param paref=0.46 cdet=50p
 .include cells/preamp.sp
 .option method=gear reltol=1e-4
 
