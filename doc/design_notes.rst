@@ -1024,3 +1024,119 @@ centroids (README, section 3.1, from the gate areas of the channel's GDS),
 neither of which the kit's random mismatch model simulates. The bias
 testbench (input_gm, 16.2 to 17.0 mS over its three corners) and the
 channel's rows run on the layouts as drawn.
+
+39. Positive linearity at hot with the reference at 0.5 V
+=========================================================
+
+With the board reference at 0.5 V, the first runs of the lvl-mode
+testbenches on the schematic (signoff sim --schematic, one run at each
+corner, the x-to-Out switch at 40/80 um) met every row except
+positive_linearity at hot, which gave 3.013 % against 3 %. The other corners
+gave 0.32 to 1.78 %.
+
+Cause: at hot the baseline after release was 449 mV, and there the charge
+gain still falls as Out rises, because the open-loop gain drops toward the
+top of the stack's range. The gain grew from 2.009 mV/fC at +2 fC to
+2.100 mV/fC at +40 fC as Out fell, and the gain at -12 fC lay 3.8 % under
+that at +12 fC. A lower reference puts the baseline where the gain is
+flatter. At hot, paref_linearity gave 2.39, 1.84, 1.38 and 1.01 % at 0.48,
+0.46, 0.44 and 0.42 V, so the input stack did not limit +40 fC down to
+0.42 V (Out reached 0.30 V).
+
+Fix: the board reference is 0.46 V. The table gives every row of the mode at
+that reference with the x-to-Out switch at 30/60 um, one signoff sim
+--schematic run of each testbench at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 10 10 10 10 10
+
+   * - Row
+     - Limit
+     - typ
+     - slow
+     - fast
+     - cold
+     - hot
+   * - paref_tracking (V/V)
+     - 0.7 to 0.95
+     - 0.830
+     - 0.823
+     - 0.808
+     - 0.854
+     - 0.753
+   * - positive_gain (mV/fC)
+     - 1.6 to 2.4
+     - 2.077
+     - 1.879
+     - 2.242
+     - 1.939
+     - 2.110
+   * - positive_linearity (%)
+     - 3
+     - 0.37
+     - 0.81
+     - 0.28
+     - 1.15
+     - 1.83
+   * - positive_rise (ns)
+     - 45
+     - 34.2
+     - 32.9
+     - 34.3
+     - 33.1
+     - 36.4
+   * - paref_enc (e rms)
+     - 2200
+     - 1516
+     - 1601
+     - 1395
+     - 1367
+     - 1661
+   * - paref_dead_time (ns)
+     - 200
+     - 66.9
+     - 60.5
+     - 68.5
+     - 50.0
+     - 76.3
+   * - negative_range (fC)
+     - reported
+     - 58.9
+     - 40.0
+     - 64.6
+     - 65.9
+     - 31.4
+
+The baseline after release was 442, 447, 435, 456 and 420 mV at typ, slow,
+fast, cold and hot, against 347, 381, 326, 431 and 272 mV with reset held.
+The negative range is taken against the -12 fC gain. Against the +12 fC gain
+it is 51.2, 28.4, 58.0, 63.0 and 14.1 fC, because the gain at hot still
+changes by about 1 % for each 10 fC near the baseline.
+
+40. Fault on the reference switches
+===================================
+
+The planted fault drives the PMOS of the x-to-Out switch (xpso) from phixd,
+its NMOS's phase, instead of phixb. With lvl high it conducts while reset is
+held, in parallel with the paref switch, so Cf does not take up paref - Vgs.
+On patched copies (signoff sim --schematic) paref_tracking gave -0.315,
+-0.640, -0.534, 0.046 and -0.243 V/V at typ, slow, fast, cold and hot, against
+at least 0.7 V/V, so the fault is caught at every corner. With lvl low the
+switch runs on its NMOS alone, and the tran testbench at typ gave
+2.0927 mV/fC and 35.82 ns, against 2.0927 mV/fC and 35.81 ns without the
+fault.
+
+An overlap of the paref switch and the x-to-Out switch at release was tried
+first and is seen by no row. With both NORs of the non-overlap latch driven
+from hold and holdb, the edges moved by less than 0.05 ns, because the path
+to the x-to-Out switch is the longer one anyway. A scratch copy then also
+held 1 pF on phipd and on phipb. At typ the x-to-Out switch closed 1.7 ns
+after rst fell, while the paref switch's PMOS and NMOS opened only 4.3 and
+10.4 ns after it (gates at half the supply). paref_step and paref_tracking
+gave the same gain, rise time and tracking slope to four digits, and a dead
+time of 46.3 ns against 66.9 ns, because paref helps to carry Out toward its
+baseline. The reset gate has opened before either switch moves, so In
+floats, and its charge, which alone sets the baseline, cannot change while x
+is joined to both paref and Out. The order that matters is that of the reset
+gate against the other two switches.
