@@ -44,7 +44,8 @@ vrst   rsts  0     pwl(0 0
 rrst   rsts  rstb  1k
 rbw0   bw0   0     1k
 rbw1   bw1   0     1k
-rlvl   vdd   lvl   1k
+vlvl   lvls  0     {vdd}
+rlvl   lvls  lvl   1k
 vparef paref 0     {paref}
 
 * charge injection
@@ -73,8 +74,27 @@ rdiv2  div   0     10
 cdet   div   in    {cdet}
 
 .control
-save out inj cpf
+save out inj cpf vdd
+
+* reset level with lvl low
+* With lvl high the operating point at cold can settle with In and Out near
+* 0.39 V instead of at Vgs (design notes, section 41). With reset held both
+* modes sit at Vgs, so each transient's held level is checked against this.
+alter vlvl dc = 0
+op
+let vgs = v(out)
+let supply = v(vdd)
+let held_mv = vgs*1e3
+echo "held_mv = $&held_mv"
+set vgs = "$&vgs"
+alter vlvl dc = $&supply
+set valid = 1
 tran 1n 79.6u 0 2n
+meas tran held avg v(out) from=2.9u to=2.99u
+if abs(held - $vgs) gt 2m
+  echo "paref_negative: Out with reset held is more than 2 mV off Vgs"
+  set valid = 0
+end
 
 * gain of each cycle, ramp removed
 let cycles = 16
@@ -141,7 +161,9 @@ while r < 2
 end
 let range_fc = limits[0]
 let range_plus_fc = limits[1]
-echo "range_fc = $&range_fc"
+if $valid = 1
+  echo "range_fc = $&range_fc"
+end
 echo "range_plus_fc = $&range_plus_fc"
 .endc
 .end

@@ -27,7 +27,8 @@ vrst   rsts  0     pwl(0 0 2u 0 2.0002u {vdd})
 rrst   rsts  rstb  1k
 rbw0   bw0   0     1k
 rbw1   bw1   0     1k
-rlvl   vdd   lvl   1k
+vlvl   lvls  0     {vdd}
+rlvl   lvls  lvl   1k
 vparef paref 0     {paref}
 
 * charge injection
@@ -50,8 +51,27 @@ vshl   shl   in    dc {shift}
 .control
 save out in vdd cpf vdd#branch
 
+* reset level with lvl low
+* With lvl high the operating point at cold can settle with In and Out near
+* 0.39 V instead of at Vgs (design notes, section 41). With reset held both
+* modes sit at Vgs, so each transient's held level is checked against this.
+alter vlvl dc = 0
+op
+let vgs = v(out)
+let supply = v(vdd)
+let held_mv = vgs*1e3
+echo "held_mv = $&held_mv"
+set vgs = "$&vgs"
+alter vlvl dc = $&supply
+
 * settled Out - In after release
+set live = 1
 tran 0.1n 3u 1.9u 1n
+meas tran held avg v(out) from=1.95u to=1.99u
+if abs(held - $vgs) gt 2m
+  echo "paref_noise: Out with reset held is more than 2 mV off Vgs"
+  set live = 0
+end
 meas tran early avg v(out) from=2.5u to=2.6u
 meas tran late  avg v(out) from=2.9u to=2.999u
 let difference = v(out) - v(in)
@@ -79,7 +99,6 @@ echo "supply_ua = $&supply_ua"
 
 * The spectrum is written only from a live operating point at the
 * transient's baseline, so tools/enc.py fails on a dead or displaced one.
-set live = 1
 if abs(op_offset_mv) gt 5
   echo "paref_noise: the open-loop operating point is more than 5 mV off the baseline"
   set live = 0

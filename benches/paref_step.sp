@@ -21,7 +21,8 @@ vrst   rsts  0     pwl(0 0 2u 0 2.0002u {vdd} 3.6u {vdd} 3.6002u 0 4.6u 0 4.6002
 rrst   rsts  rstb  1k
 rbw0   bw0   0     1k
 rbw1   bw1   0     1k
-rlvl   vdd   lvl   1k
+vlvl   lvls  0     {vdd}
+rlvl   lvls  lvl   1k
 vparef paref 0     {paref}
 
 * charge injection
@@ -33,8 +34,27 @@ rdiv2  div   0     10
 cdet   div   in    {cdet}
 
 .control
-save out qfc
+save out qfc vdd
+
+* reset level with lvl low
+* With lvl high the operating point at cold can settle with In and Out near
+* 0.39 V instead of at Vgs (design notes, section 41). With reset held both
+* modes sit at Vgs, so each transient's held level is checked against this.
+alter vlvl dc = 0
+op
+let vgs = v(out)
+let supply = v(vdd)
+let held_mv = vgs*1e3
+echo "held_mv = $&held_mv"
+set vgs = "$&vgs"
+alter vlvl dc = $&supply
+set valid = 1
 tran 0.1n 5.6u 1.9u 1n
+meas tran held avg v(out) from=1.95u to=1.99u
+if abs(held - $vgs) gt 2m
+  echo "paref_step: Out with reset held is more than 2 mV off Vgs"
+  set valid = 0
+end
 
 * leakage ramp before the charge
 meas tran early avg v(out) from=2.5u to=2.6u
@@ -47,14 +67,18 @@ echo "ramp_mv_us = $&ramp_mv_us"
 meas tran top avg v(out) from=3.4u to=3.59u
 let step_v = top - base - ramp*(3.495u - 2.9495u)
 let gain_mv_fc = abs(step_v)*1e3/v(qfc)[0]
-echo "gain_mv_fc = $&gain_mv_fc"
+if $valid = 1
+  echo "gain_mv_fc = $&gain_mv_fc"
+end
 
 * rise time from the injection edge
 let start = base + ramp*(3.00005u - 2.9495u)
 let level90 = start + 0.9*step_v
 meas tran t90 when v(out)=level90 fall=1 from=3u to=3.6u
 let rise_ns = (t90 - 3.00005u)*1e9
-echo "rise_ns = $&rise_ns"
+if $valid = 1
+  echo "rise_ns = $&rise_ns"
+end
 
 * dead time after the second reset
 * The baseline is the level that Out settles to after this release, carried
@@ -69,6 +93,8 @@ if tail > 1m
   echo "paref_step: Out still off its baseline at the end of the run"
   let dead_ns = 1e6
 end
-echo "dead_ns = $&dead_ns"
+if $valid = 1
+  echo "dead_ns = $&dead_ns"
+end
 .endc
 .end

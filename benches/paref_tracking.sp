@@ -19,20 +19,30 @@ vrst   rsts  0     pwl(0 0 2u 0 2.0002u {vdd})
 rrst   rsts  rstb  1k
 rbw0   bw0   0     1k
 rbw1   bw1   0     1k
-rlvl   vdd   lvl   1k
+vlvl   lvls  0     {vdd}
+rlvl   lvls  lvl   1k
 vparef paref 0     {paref}
 
 * strip, no charge
 cdet   in    0     {cdet}
 
 .control
-save out paref
+save out paref vdd
 
-* reset level
+* reset level with lvl low
+* With lvl high the operating point at cold can settle with In and Out near
+* 0.39 V instead of at Vgs (design notes, section 41). With reset held both
+* modes sit at Vgs, so each transient's held level is checked against this.
+alter vlvl dc = 0
 op
-let center = v(paref)
-let held_mv = v(out)*1e3
+let vgs = v(out)
+let supply = v(vdd)
+let held_mv = vgs*1e3
 echo "held_mv = $&held_mv"
+set vgs = "$&vgs"
+alter vlvl dc = $&supply
+let center = v(paref)
+set valid = 1
 
 * two references 50 mV apart
 * Out ramps with the leakage on In once reset opens, so each baseline is
@@ -44,6 +54,11 @@ set high = "$&high"
 
 alter vparef dc = $low
 tran 0.1n 3u 1.9u 1n
+meas tran held avg v(out) from=1.95u to=1.99u
+if abs(held - $vgs) gt 2m
+  echo "paref_tracking: Out with reset held is more than 2 mV off Vgs"
+  set valid = 0
+end
 meas tran early avg v(out) from=2.5u to=2.6u
 meas tran late  avg v(out) from=2.9u to=2.999u
 let base = late - (late - early)*(2.9495u - 2.0001u)/(2.9495u - 2.55u)
@@ -51,6 +66,11 @@ set base_low = "$&base"
 
 alter vparef dc = $high
 tran 0.1n 3u 1.9u 1n
+meas tran held avg v(out) from=1.95u to=1.99u
+if abs(held - $vgs) gt 2m
+  echo "paref_tracking: Out with reset held is more than 2 mV off Vgs"
+  set valid = 0
+end
 meas tran early avg v(out) from=2.5u to=2.6u
 meas tran late  avg v(out) from=2.9u to=2.999u
 let base = late - (late - early)*(2.9495u - 2.0001u)/(2.9495u - 2.55u)
@@ -61,6 +81,8 @@ let base_high_mv = $base_high*1e3
 let tracking_v_v = ($base_high - $base_low)/($high - $low)
 echo "base_low_mv = $&base_low_mv"
 echo "base_high_mv = $&base_high_mv"
-echo "tracking_v_v = $&tracking_v_v"
+if $valid = 1
+  echo "tracking_v_v = $&tracking_v_v"
+end
 .endc
 .end
