@@ -54,8 +54,9 @@ save out inj cpf vdd
 
 * reset level with lvl low
 * With lvl high the operating point at cold can settle with In and Out near
-* 0.39 V instead of at Vgs (design notes, section 41). With reset held both
-* modes sit at Vgs, so each transient's held level is checked against this.
+* 0.39 V, about 40 mV under Vgs (design notes, section 41). With reset held
+* both modes sit at Vgs, so each transient's held level is checked against
+* this. 10 mV catches that state and leaves smaller shifts to the rows.
 alter vlvl dc = 0
 op
 let vgs = v(out)
@@ -67,8 +68,8 @@ alter vlvl dc = $&supply
 set valid = 1
 tran 1n 29.6u 0 2n
 meas tran held avg v(out) from=2.9u to=2.99u
-if abs(held - $vgs) gt 2m
-  echo "paref_linearity: Out with reset held is more than 2 mV off Vgs"
+if abs(held - $vgs) gt 10m
+  echo "paref_linearity: Out with reset held is more than 10 mV off Vgs"
   set valid = 0
 end
 

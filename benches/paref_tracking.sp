@@ -31,8 +31,9 @@ save out paref vdd
 
 * reset level with lvl low
 * With lvl high the operating point at cold can settle with In and Out near
-* 0.39 V instead of at Vgs (design notes, section 41). With reset held both
-* modes sit at Vgs, so each transient's held level is checked against this.
+* 0.39 V, about 40 mV under Vgs (design notes, section 41). With reset held
+* both modes sit at Vgs, so each transient's held level is checked against
+* this. 10 mV catches that state and leaves smaller shifts to the rows.
 alter vlvl dc = 0
 op
 let vgs = v(out)
@@ -55,8 +56,8 @@ set high = "$&high"
 alter vparef dc = $low
 tran 0.1n 3u 1.9u 1n
 meas tran held avg v(out) from=1.95u to=1.99u
-if abs(held - $vgs) gt 2m
-  echo "paref_tracking: Out with reset held is more than 2 mV off Vgs"
+if abs(held - $vgs) gt 10m
+  echo "paref_tracking: Out with reset held is more than 10 mV off Vgs"
   set valid = 0
 end
 meas tran early avg v(out) from=2.5u to=2.6u
@@ -67,8 +68,8 @@ set base_low = "$&base"
 alter vparef dc = $high
 tran 0.1n 3u 1.9u 1n
 meas tran held avg v(out) from=1.95u to=1.99u
-if abs(held - $vgs) gt 2m
-  echo "paref_tracking: Out with reset held is more than 2 mV off Vgs"
+if abs(held - $vgs) gt 10m
+  echo "paref_tracking: Out with reset held is more than 10 mV off Vgs"
   set valid = 0
 end
 meas tran early avg v(out) from=2.5u to=2.6u
