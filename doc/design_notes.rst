@@ -1559,11 +1559,12 @@ The planted fault drives the PMOS of the x-to-Out switch (xpso) from phixd,
 its NMOS's phase, instead of phixb. With lvl high it conducts while reset is
 held, in parallel with the paref switch, so Cf does not take up paref - Vgs.
 On patched copies (signoff sim --schematic) paref_tracking gave -0.315,
--0.640, -0.534, 0.046 and -0.243 V/V at typ, slow, fast, cold and hot, against
-at least 0.7 V/V, so the fault is caught at every corner. With lvl low the
-switch runs on its NMOS alone, and the tran testbench at typ gave
-2.0927 mV/fC and 35.82 ns, against 2.0927 mV/fC and 35.81 ns without the
-fault.
+-0.640, -0.534, 0.046 and -0.243 V/V at typ, slow, fast, cold and hot,
+against at least 0.7 V/V, so the fault is caught at every corner. Out with
+reset held sat up to 7.3 mV above Vgs (hot), under the 10 mV at which the
+testbenches refuse a held level as a wrong operating point. With lvl low the
+switch runs on its NMOS alone, and the tran testbench at typ gave 2.0927
+mV/fC and 35.82 ns, against 2.0927 mV/fC and 35.81 ns without the fault.
 
 An overlap of the paref switch and the x-to-Out switch at release was tried
 first and is seen by no row. With both NORs of the non-overlap latch driven
