@@ -83,6 +83,7 @@ datasheet:
 	done
 	[ -d build/model/steps ] || $(MAKE) model
 	$(PYTHON) tools/datasheet.py --readme README.md
+	$(PYTHON) tools/paref_plot.py
 
 clean:
 	rm -rf build

@@ -244,8 +244,39 @@ sign-off run), and the room comes from the charge sweep of ``make model``.
    :start-after: .. begin resets
    :end-before: .. end resets
 
-9. Start-up
-===========
+9. Baseline reference mode
+==========================
+
+With lvl high, Cf's Out-side plate (node x) is joined to paref while reset
+is held, and the reset gate still shorts In to Out, so Cf takes up paref
+minus the input device's Vgs. At release a phase generator in preamp_fb
+opens the reset gate, then x's paref switch, and only then joins x to Out.
+Out then settles near Vgs + k(paref - Vgs), with the loop factor k between
+0.75 and 0.85, and positive charge moves Out down from there. With lvl low,
+x stays joined to Out, the paref switch stays open and the channel works as
+in the sections above, where every locked row is judged.
+
+The mode's pins are lvl and paref (section 2). The board reference is
+0.46 V, chosen from the open-loop DC transfer at every corner: from 0.45 to
+0.50 V the gain stays within 3 % from +2 to +40 fC at every corner, because
+the cold stack clips below and the hot load's knee above (design notes,
+section 41). The rows of the mode are in the results table of section 5
+under "lvl mode". The positive range is held by the positive linearity row
+from +2 to +40 fC, and the negative range is the largest negative charge
+whose gain stays within 3 % of the -12 fC gain at the same reference. The
+switch from x to Out stays in the feedback path in both modes. It is 30 um
+and 60 um wide, at most 601 ohm at cold, and it adds about 0.1 pF to Out
+and 1.5 to 2.3 ns to the rise time (design notes, section 39).
+
+.. figure:: datasheet_paref.png
+
+   Gain magnitude against charge with lvl high and paref at 0.46 V, 50 pF,
+   BW=00, from the paref_linearity and paref_negative testbenches of the
+   channel's sign-off run on the extracted channel. Positive charge is to
+   the right. Each point removes the leakage ramp measured before its step.
+
+10. Start-up
+============
 
 The bias generator has a static start-up circuit that senses a cascoded copy
 of the reference current and is fully off once the reference runs, so the
@@ -259,7 +290,7 @@ without that limit a step could jump over the start-up kick (design notes,
 section 16), and tightens the truncation tolerance where the reference
 turns on (design notes, section 27).
 
-10. Mismatch
+11. Mismatch
 ============
 
 Mismatch is simulated with 30 fixed-seed samples at the typical corner, and
@@ -272,7 +303,7 @@ sample, and the table gives the least and greatest value of the samples.
    :start-after: .. begin mismatch
    :end-before: .. end mismatch
 
-11. Layout
+12. Layout
 ==========
 
 Every block is drawn by a Magic Tcl script of its own from the kit's device
@@ -299,7 +330,7 @@ The channel and its core are shown below. The pictures are made by
 
    Layout of preamp_core, drawn in Magic by ``layout/preamp_core.tcl``.
 
-12. Not covered
+13. Not covered
 ===============
 
 The items below are outside what the sign-off runs show.
@@ -314,14 +345,15 @@ The items below are outside what the sign-off runs show.
   divider. Strip leakage current, its shot noise and the strip's series
   resistance are not simulated.
 * Mismatch is run at typical and, for start-up and function, at cold. The
-  other corners are run without mismatch.
+  other corners, and every row of the baseline reference mode, are run
+  without mismatch.
 * The crossings outside the locked corners were run once outside CI
   (design notes, section 17), on the sizes of that revision.
 * The supply step is a 10 mV step on vdd alone. Substrate noise and
   coupling between channels of an array are not simulated.
 * Antenna rules are not run on the layouts.
 
-13. Open items
+14. Open items
 ==============
 
 The items below are not done yet. They are listed in the sign-off's pending

@@ -335,8 +335,8 @@ them are listed below.
 
 The plan for drawing the whole channel and for the repairs above was read by
 one reader outside the design. The findings that bear on this release are
-listed below. The findings on the baseline reference mode (F1, F3, F4, F6
-and F7) belong to a mode that is not built yet.
+listed below, those on the baseline reference mode (F1, F3, F4, F6 and F7)
+included.
 
 .. list-table::
    :header-rows: 1
@@ -371,3 +371,45 @@ and F7) belong to a mode that is not built yet.
      - reset_ringing stays and reset_damping is added. supply_step removes
        the ramp measured before its step.
      - reset_damping; supply_fc
+   * - F1
+     - At a paref of 0.75 V the target baseline lies above the PMOS
+       cascode's source at slow, and on the model's load law no single
+       paref gave +2 to +100 fC within 3 %.
+     - serious
+     - The 200 fC aim is dropped. One paref, 0.46 V, is chosen from the
+       open-loop DC transfer at every corner for the specification's 40 fC
+       of positive charge, with no change to the load (design note 41).
+     - positive_gain and positive_linearity (+2 to +40 fC) at every corner
+   * - F3
+     - In the lvl mode Out sits at Vgs while reset is held, so a recovery
+       measured to the held level measures a step larger than the signal.
+     - serious
+     - The mode's testbenches reset for a fixed width and measure from the
+       end of reset, and the dead time runs to 1 mV of the settled baseline.
+     - paref_dead_time
+   * - F4
+     - The noise testbench's 1 GH coil puts Out at Vgs in the .op for any
+       paref, so an ENC row in the mode would repeat enc.
+     - serious
+     - paref_noise first finds the settled Out - In from a release transient
+       and puts a noiseless source of that value in series with the coil.
+     - paref_enc
+   * - F6
+     - If the paref switch opened before the reset gate its charge and kTC
+       noise would stay on Cf, and an overlap of the two switches on x was
+       said to cost about 14 mV.
+     - minor
+     - A transistor-level generator opens the reset gate, then the paref
+       switch, then joins x to Out, with gaps of at least 2.3 times the
+       switches' skew (design note 40). An overlap of the two switches on x
+       after the reset gate has opened left the baseline, gain and
+       tracking unchanged in a scratch run, because In's charge is then
+       fixed (design note 44).
+     - paref_tracking, positive_gain and paref_dead_time; planted fault
+       switch_phase, caught by paref_tracking
+   * - F7
+     - A baseline row built on a loop factor of 0.85 would use most of its
+       window at hot, where gain times Cf is 0.80.
+     - minor
+     - The row is a slope between two references 50 mV apart.
+     - paref_tracking (0.7 to 0.95 V/V)

@@ -18,10 +18,11 @@ cascoded common-source NMOS, and both take their currents from a beta
 multiplier set by one external resistor. The 2.5 V original buffers its
 dominant-pole node through an NMOS follower and resets the input through an
 amplifier that servoes Out to the PAREF pad. The follower does not fit in
-1.2 V, and the servo has no use when only one polarity can swing. In this
-channel the cascode node is Out itself and the reset switch shorts In to Out.
-The input device's Vgs is then the baseline, and the range is
-single-polarity.
+1.2 V, and neither does the servo's amplifier. In this channel the cascode
+node is Out itself and the reset switch shorts In to Out. The input
+device's Vgs is then the baseline, and the range is single-polarity. A mode
+pin, lvl, restores a baseline reference from a paref pin by a level-shifted
+reset of Cf, which gives positive charge the specification's 40 fC.
 
 The main figures of the two designs are compared below. The SG13G2 gain,
 baseline and range come from the typ run of the charge sweep in section 5,
@@ -52,7 +53,8 @@ and the rise time from the tran testbench of the channel's sign-off run
      - 300 fF (next stage's sampling capacitor)
    * - Baseline (Out before the charge)
      - PAREF, 0.2 to 1 V (0.7 V default)
-     - input device's Vgs, 0.347 V
+     - input device's Vgs, 0.347 V, or with lvl high about 0.44 V from
+       paref at 0.46 V
    * - Bias resistor
      - PASET, 1.8 kohm
      - Rset, 4.22 kohm
@@ -227,7 +229,8 @@ and their counterparts are listed below.
 4. Stages not carried over
 ==========================
 
-Four stages of the original have no counterpart in the channel. They are
+Four stages of the original have no counterpart in the channel, and the
+baseline reference is kept as a mode without the servo. They are
 listed below with the reason for each.
 
 .. list-table::
@@ -242,13 +245,18 @@ listed below with the reason for each.
        fit, so Out is the cascode node and drives the 300 fF of the next
        stage directly. The follower's sink line in the bias circuit goes
        with it.
-   * - Baseline servo, MR1 to MR6, and PAREF
+   * - Baseline servo, MR1 to MR6
      - During reset the original's servo drives In until Out equals PAREF,
-       which can be set from 0.2 to 1 V to favour either polarity. At
-       1.2 V the range is single-polarity, and the Vgs of the input device
-       already puts the baseline at its low end. The servo's amplifier
-       would need its own headroom and a reference pad, and the channel has
-       no trim, so the reset gate shorts In to Out instead.
+       which can be set from 0.2 to 1 V to favour either polarity. The
+       servo's amplifier would need its own headroom at 1.2 V. The channel
+       keeps PAREF as a mode instead: with lvl high, Cf's Out-side plate is
+       held at paref during reset while the reset gate shorts In to Out, so
+       the baseline after release follows paref with a slope of 0.75 to
+       0.85 and no second amplifier (datasheet, section 9). The window is
+       narrower than the original's, because the stack must keep its gain
+       from 90 mV under the baseline, and one board reference of 0.46 V
+       serves every corner. With lvl low the baseline is the input device's
+       Vgs and the range is single-polarity.
    * - Output buffer ("Preamp pad output buffer")
      - A common-source NMOS (2 x 64/0.5) into an external 500 ohm to the
        supply, with a voltage gain of about 6.8, which brings the signal off

@@ -17,6 +17,12 @@ the NMOS stack keeps its gain at the hot corner. The NMOS cascode is
 regulated by a small aux stage, and a low-tempco resistor on Out sets the
 open-loop gain near 700.
 
+A mode pin, lvl, restores the original's baseline reference. With lvl high,
+Cf's Out-side plate is held at the paref pin during reset, so Out settles
+about 90 mV above the input device's Vgs after release with paref at 0.46 V,
+and positive charge has the specification's 40 fC of range below it. With
+lvl low the channel works as above, and every locked row is judged so.
+
 ## 1. Block diagram
 
 The channel is four leaf blocks, each a hand-written SPICE subcircuit in
@@ -128,9 +134,11 @@ The runs named in the table are listed below.
 
 <!-- end results -->
 
-Both planted circuit faults are caught by `signoff run signoff/preamp.toml`:
-the reset gate's PMOS on the wrong phase by release_pedestal, and a feedback
-MIM drawn at the sampling load's size by model_gain. The planted layout
+The three planted circuit faults are caught by
+`signoff run signoff/preamp.toml`: the reset gate's PMOS on the wrong phase
+by release_pedestal, a feedback MIM drawn at the sampling load's size by
+model_gain, and the PMOS of the switch from x to Out on its NMOS's phase by
+paref_tracking. The planted layout
 fault (an input row's drains left open) is caught by LVS in
 `signoff run signoff/core.toml`. `signoff/pending`, which CI prints, is
 empty. On an earlier revision, with the core drawn and the bias and
