@@ -157,7 +157,11 @@ and 27 C to its limit.
 ==============
 
 The curves below are drawn by ``make datasheet`` from the waveforms and
-sweeps that ``make model`` records, with BW=00 throughout. Each picture names
+sweeps that ``make model`` records, with BW=00 throughout. The records were
+made on the revision before the baseline reference mode was added (commit
+501a4f2), without the switch from x to Out, which since adds 1.5 to 2.3 ns
+to the rise time at 50 pF (design notes, section 39). The sign-off rows of
+section 5 are from the current revision. Each picture names
 its run in its bottom line.
 
 .. figure:: datasheet_step.png

@@ -68,7 +68,8 @@ block configurations run typ, hot and cold. The whole channel is drawn, and
 every row of `signoff/preamp.toml` runs on its reduced extraction, so signoff
 labels it "layout". The ENC is an estimate from .noise with reset open. The
 charge gain, rise time and linearity rows at the end are the model's sweeps
-(`make model`); the linearity row of the sign-off run is detrended, and
+(`make model`), recorded on the revision before the baseline reference mode
+(commit 501a4f2); the linearity row of the sign-off run is detrended, and
 linearity_raw gives the same figure with the leakage ramp kept.
 
 <!-- begin results -->
@@ -76,37 +77,44 @@ linearity_raw gives the same figure with the leakage ramp kept.
 
 | Figure | Unit | Limit | typ | slow | fast | cold | hot | View | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| Charge gain, 12 fC, 50 pF, BW=00 | mV/fC | 1.6 to 2.4 | 2.06 | 1.88 | 2.23 | 1.91 | 2.17 | extracted channel | preamp |
-| Rise time 0 to 90 %, 50 pF, BW=00 | ns | at most 45 | 35.8 | 34.7 | 35.4 | 33.3 | 38.9 | extracted channel | preamp |
-| ENC at 50 pF, estimate from .noise | e rms | at most 2200 | 1478 | 1556 | 1365 | 1350 | 1600 | extracted channel | preamp |
-| Gain deviation from 12 fC, 2 to 40 fC | % | at most 3 | 0.169 | 0.768 | 0.108 | 0.482 | 0.315 | extracted channel | preamp |
-| Recovery to 1 mV of baseline | ns | at most 100 | 19.0 | 24.0 | 17.0 | 28.0 | 38.0 | extracted channel | preamp |
+| Charge gain, 12 fC, 50 pF, BW=00 | mV/fC | 1.6 to 2.4 | 2.06 | 1.88 | 2.23 | 1.91 | 2.18 | extracted channel | preamp |
+| Rise time 0 to 90 %, 50 pF, BW=00 | ns | at most 45 | 37.9 | 36.4 | 37.7 | 34.9 | 41.2 | extracted channel | preamp |
+| ENC at 50 pF, estimate from .noise | e rms | at most 2200 | 1446 | 1526 | 1333 | 1324 | 1565 | extracted channel | preamp |
+| Gain deviation from 12 fC, 2 to 40 fC | % | at most 3 | 0.170 | 0.772 | 0.109 | 0.486 | 0.319 | extracted channel | preamp |
+| Recovery to 1 mV of baseline | ns | at most 100 | 19.0 | 23.0 | 37.0 | 28.0 | 42.0 | extracted channel | preamp |
 | Channel and bias power, 1.2 V, 27 C | mW | at most 1.2 | 0.896 |  |  |  |  | extracted channel | preamp |
-| ENC at 50 pF, typical | e rms | at most 1800 (stretch) | 1478 |  |  |  |  | extracted channel | preamp |
-| Gain change, 1.08 to 1.32 V | % | at most 2 (stretch) | 1.74 |  |  |  |  | extracted channel | preamp |
+| ENC at 50 pF, typical | e rms | at most 1800 (stretch) | 1446 |  |  |  |  | extracted channel | preamp |
+| Gain change, 1.08 to 1.32 V | % | at most 2 (stretch) | 1.75 |  |  |  |  | extracted channel | preamp |
 | Out step from power-up, 12 fC, typical | mV | 19.2 to 28.8 | 24.8 |  |  |  |  | extracted channel | preamp |
-| Out step from power-up, 12 fC | mV | 19.2 to 28.8 | 24.8 | 22.6 | 26.7 | 23.0 | 26.1 | extracted channel | preamp |
+| Out step from power-up, 12 fC | mV | 19.2 to 28.8 | 24.8 | 22.6 | 26.8 | 23.0 | 26.1 | extracted channel | preamp |
 | Overshoot with a 10 pF strip | % | at most 5 | 0 | 0 | 0 | 0 | 0 | extracted channel | preamp |
-| Ready after a supply ramp | us | at most 1000 | 579 | 711 | 463 | 713 | 462 | extracted channel | preamp |
-| Model against transistors, rise time | % | at most 15 | 1.29 | 0.026 | 1.38 | 0.651 | 0.443 | model and extracted channel | preamp |
-| Rise time, BW=01 | ns | none | 37.3 | 36.2 | 36.9 | 34.8 | 40.4 | extracted channel | preamp |
-| Rise time, BW=10 | ns | none | 38.8 | 37.6 | 38.3 | 36.3 | 41.8 | extracted channel | preamp |
-| Rise time, BW=11 | ns | none | 40.2 | 39.1 | 39.8 | 37.8 | 43.3 | extracted channel | preamp |
-| Pedestal at reset release | mV | at most 1.5 | 0.205 | 0.073 | 0.442 | 0.033 | 0.339 | extracted channel | preamp |
-| Swing back with reset held, 10 pF | % | at most 45 | 0.043 | 0.158 | 0.006 | 0.168 | 0.005 | extracted channel | preamp |
-| Swing back with reset held, 10 pF, damped loop | % | at most 15 | 0.043 | 0.158 | 0.006 | 0.168 | 0.005 | extracted channel | preamp |
-| Recovery to 1 mV after 100 fC, 50 pF | ns | at most 100 | 60.5 | 57.9 | 55.9 | 77.8 | 59.3 | extracted channel | preamp |
-| 10 mV supply step as input charge | fC | at most 0.2 | 0.113 | 0.024 | 0.139 | 0.060 | 0.147 | extracted channel | preamp |
-| Model against transistors, gain at 12 fC | % | at most 3 | 0.165 | 0.843 | 0.292 | 0.202 | 0.670 | model and extracted channel | preamp |
-| Model against transistors, gain at 260 fC | % | at most 5 | 0.517 | 0.526 | 1.39 | 0.825 | 0.120 | model and extracted channel | preamp |
+| Ready after a supply ramp | us | at most 1000 | 579 | 711 | 463 | 714 | 462 | extracted channel | preamp |
+| Model against transistors, rise time | % | at most 15 | 1.26 | 0.195 | 1.24 | 1.27 | 0.381 | model and extracted channel | preamp |
+| Rise time, BW=01 | ns | none | 39.3 | 37.9 | 39.2 | 36.4 | 42.6 | extracted channel | preamp |
+| Rise time, BW=10 | ns | none | 40.8 | 39.3 | 40.6 | 37.9 | 44.1 | extracted channel | preamp |
+| Rise time, BW=11 | ns | none | 42.3 | 40.8 | 42.0 | 39.4 | 45.6 | extracted channel | preamp |
+| Pedestal at reset release | mV | at most 1.5 | 0.383 | 0.182 | 0.711 | 0.134 | 0.526 | extracted channel | preamp |
+| Swing back with reset held, 10 pF | % | at most 45 | 0.042 | 0.156 | 0.005 | 0.167 | 0.005 | extracted channel | preamp |
+| Swing back with reset held, 10 pF, damped loop | % | at most 15 | 0.042 | 0.156 | 0.005 | 0.167 | 0.005 | extracted channel | preamp |
+| Recovery to 1 mV after 100 fC, 50 pF | ns | at most 100 | 62.9 | 65.1 | 57.3 | 81.8 | 60.6 | extracted channel | preamp |
+| 10 mV supply step as input charge | fC | at most 0.2 | 0.114 | 0.024 | 0.140 | 0.060 | 0.147 | extracted channel | preamp |
+| Model against transistors, gain at 12 fC | % | at most 3 | 0.166 | 0.859 | 0.295 | 0.206 | 0.673 | model and extracted channel | preamp |
+| Model against transistors, gain at 260 fC | % | at most 5 | 0.535 | 0.514 | 1.36 | 0.815 | 0.105 | model and extracted channel | preamp |
 | Model charge gain, 12 fC, 50 pF, BW=00 | mV/fC | 1.6 to 2.4 | 2.06 | 1.86 | 2.22 | 1.91 | 2.16 | model and extracted channel | preamp |
 | Channel and bias power | mW | none | 0.896 | 0.808 | 0.897 | 0.645 | 0.858 | extracted channel | preamp |
 | Supply current | mA | none | 0.747 | 0.748 | 0.680 | 0.598 | 0.794 | extracted channel | preamp |
-| Gain deviation from 12 fC, leakage ramp kept | % | none | 0.643 | 0.789 | 1.20 | 0.526 | 1.62 | extracted channel | preamp |
-| Drift of Out with reset open | mV/us | none | 0.056 | 0.011 | 0.110 | 0.024 | 0.146 | extracted channel | preamp |
+| Gain deviation from 12 fC, leakage ramp kept | % | none | 0.452 | 0.793 | 1.20 | 0.529 | 1.62 | extracted channel | preamp |
+| Drift of Out with reset open | mV/us | none | 0.040 | 0.011 | 0.110 | 0.024 | 0.146 | extracted channel | preamp |
+| lvl mode, baseline against paref, slope | V/V | 0.7 to 0.95 | 0.822 | 0.815 | 0.800 | 0.845 | 0.746 | extracted channel | preamp |
+| lvl mode, charge gain, +12 fC, 50 pF | mV/fC | 1.6 to 2.4 | 2.05 | 1.86 | 2.21 | 1.91 | 2.08 | extracted channel | preamp |
+| lvl mode, gain deviation, +2 to +40 fC | % | at most 3 | 0.365 | 0.792 | 0.275 | 1.12 | 1.80 | extracted channel | preamp |
+| lvl mode, rise time, +12 fC, 50 pF | ns | at most 45 | 36.2 | 34.9 | 36.1 | 35.0 | 38.3 | extracted channel | preamp |
+| lvl mode, ENC at 50 pF, estimate from .noise | e rms | at most 2200 | 1497 | 1579 | 1379 | 1349 | 1640 | extracted channel | preamp |
+| lvl mode, back to 1 mV of baseline after reset | ns | at most 200 | 70.1 | 63.7 | 71.3 | 51.1 | 80.3 | extracted channel | preamp |
+| lvl mode, negative charge within 3 % of the -12 fC gain | fC | none | 59.8 | 40.6 | 65.2 | 66.8 | 31.8 | extracted channel | preamp |
 | LU.b violations |  | at most 0 | 0 |  |  | 0 | 0 | extracted | core |
 | Wide-metal spacing violations |  | at most 0 | 0 |  |  | 0 | 0 | extracted | core |
-| Core with its bias, rise time, 50 pF | ns | at most 45 | 35.5 |  |  | 33.0 | 38.6 | extracted | core |
+| Core with its bias, rise time, 50 pF | ns | at most 45 | 37.5 |  |  | 34.6 | 40.8 | extracted | core |
 | LU.b violations |  | at most 0 | 0 |  |  | 0 | 0 | extracted | bw |
 | Wide-metal spacing violations |  | at most 0 | 0 |  |  | 0 | 0 | extracted | bw |
 | BW bit 1 over bit 0, capacitance |  | 1.9 to 2.1 | 1.99 |  |  | 1.99 | 1.99 | extracted | bw |
@@ -125,11 +133,11 @@ The runs named in the table are listed below.
 
 | Run | Made by | Result |
 |---|---|---|
-| preamp | signoff run signoff/preamp.toml, 2026-12-24 16:49 UTC, commit ce6e395df5 | verdict PASS (signoff 1.6c) |
-| core | signoff run signoff/core.toml, 2026-12-24 16:12 UTC, commit ce6e395df5 | verdict PASS (signoff 1.6c) |
-| bw | signoff run signoff/bw.toml, 2026-12-24 15:38 UTC, commit ce6e395df5 | verdict PASS (signoff 1.6c) |
-| bias | signoff run signoff/bias.toml, 2026-12-24 15:38 UTC, commit ce6e395df5 | verdict PASS (signoff 1.6c) |
-| channel | signoff run signoff/channel.toml, 2026-12-24 16:12 UTC, commit ce6e395df5 | verdict PASS (signoff 1.6c) |
+| preamp | signoff run signoff/preamp.toml, 2026-12-24 18:58 UTC, commit 1c72f968c5 | verdict PASS (signoff 1.6c) |
+| core | signoff run signoff/core.toml, 2026-12-24 18:05 UTC, commit 1c72f968c5 | verdict PASS (signoff 1.6c) |
+| bw | signoff run signoff/bw.toml, 2026-12-24 15:38 UTC, commit 1c72f968c5 | verdict PASS (signoff 1.6c) |
+| bias | signoff run signoff/bias.toml, 2026-12-24 15:38 UTC, commit 1c72f968c5 | verdict PASS (signoff 1.6c) |
+| channel | signoff run signoff/channel.toml, 2026-12-24 18:05 UTC, commit 1c72f968c5 | verdict PASS (signoff 1.6c) |
 | model | make model, 2026-12-24 | records in model/records |
 
 <!-- end results -->
