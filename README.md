@@ -370,7 +370,7 @@ Magic, KLayout and the IHP SG13G2 PDK. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed in `signoff/pending`. `.ci/run` installs the Python packages
 (pytest, numpy, matplotlib, klayout) and runs `make test` on a clean clone.
-That took 400 s on the 8-core design machine, with 324 tests.
+That took 1415 s (23.6 minutes) on the 8-core design machine, with 359 tests.
 
 Every testbench uses a board resistor Rset of 4.22 kohm (E96) from rset to
 ground. It was chosen from the simulated input transconductance at typical,
