@@ -167,7 +167,9 @@ device lies in two rows of 100 fingers with a dummy at each end, under the
 cascode and aux rows, with the PMOS load in its n-well above. Cf, the aux
 compensation MIM, the reset gate with its phase inverters and the Out MIM
 form the column on the In side, and the A0 resistor is four rppd segments on
-the right. The reset gate's lead network (xcd, a 26 um MIM, and xrd, one
+the right. The phase generator of the baseline reference mode stands in two
+row pairs left of the reset switches, and the switch from x to Out in a band
+of its own under them, its PMOS in an n-well tied to x. The reset gate's lead network (xcd, a 26 um MIM, and xrd, one
 rppd segment beside it) stands left of that column, and the gate has In on
 the shared middle drain of its two fingers, so In carries one drain of each
 device.
@@ -179,12 +181,12 @@ on this revision.
 
 | Check | Result |
 |---|---|
-| Area | 8596 um2 |
+| Area | 8844 um2 |
 | DRC, kit deck | 0 errors |
 | LVS | match |
-| Wiring capacitance | 856 fF |
+| Wiring capacitance | 973 fF |
 | LU.b and wide-metal spacing, `layout/rules.py` | 0 and 0 violations |
-| Rise time of the core with its bias, 50 pF | 35.5 ns typ, 38.6 ns hot, 33.1 ns cold (limit 45 ns) |
+| Rise time of the core with its bias, 50 pF | 37.5 ns typ, 40.8 ns hot, 34.6 ns cold (limit 45 ns) |
 | Planted layout fault (an input row's drains left open) | caught by LVS |
 
 The netlist that the testbenches simulate is Magic's extraction reduced by
@@ -278,8 +280,8 @@ top plate takes the block's Out bar. vbpc, vbnc and vbp leave the core at its
 top edge and reach the bias in two Metal3 tracks under its vss rail, so no
 bias line comes near In, which ends in the lower half of the core. vdd and
 vss rise to the bias's rails in two Metal3 spines between the bandwidth block
-and the core. In, rstb, bw0 and bw1 enter from the left, and rset leaves the
-top of the bias.
+and the core. In enters from the left in TopMetal1 under xcd, rstb, lvl and
+paref from the left edge in Metal2, and rset leaves the top of the bias.
 
 ![preamp layout](doc/preamp_layout.png)
 
@@ -290,11 +292,11 @@ The figures below come from `signoff run signoff/channel.toml` and from
 
 | Check | Result |
 |---|---|
-| Area | 87813 um2 |
+| Area | 95583 um2 |
 | DRC, kit deck | 0 errors |
-| LVS | match, 64 devices and 8 ports |
-| Wiring capacitance, Magic | 2751 fF |
-| Wiring capacitance kept by `tools/reduce_extraction.py` | 1624 fF (493 fingers as 61 devices, 135 resistor bodies tied) |
+| LVS | match, 100 devices and 10 ports |
+| Wiring capacitance, Magic | 2880 fF |
+| Wiring capacitance kept by `tools/reduce_extraction.py` | 1754 fF (565 fingers as 104 devices, 135 resistor bodies tied) |
 | LU.b and wide-metal spacing, `layout/rules.py` | 0 and 0 violations |
 
 The reduction drops the capacitance of the resistor bodies to the n-well or
