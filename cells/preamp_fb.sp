@@ -26,7 +26,7 @@ xps   in   rstn lead vdd  sg13_lv_pmos w=2u    l=0.13u ng=2
 * The gate reaches Out through xrd in parallel with xcd, so with reset held
 * the loop sees 1.4 pF of feedback instead of Cf alone and stays damped from
 * a 10 pF to a 50 pF strip. xcd hangs on Out once reset opens, never on In.
-* 10 kohm sets the return after a large charge (37 to 68 ns after 100 fC at
+* 10 kohm sets the return after a large charge (57 to 82 ns after 100 fC at
 * 50 pF). Bottom plate on Out, which is driven.
 xrd   lead out  vss  rppd w=0.5u l=19u
 xcd   lead out  cap_cmim w=26u l=26u

@@ -997,7 +997,7 @@ def model_runs(data, *series):
     return "; ".join(sorted(texts))
 
 
-def save(figure, path, footer):
+def save(figure, path, footer, note=PNG_NOTE):
     figure.text(0.01, 0.01, footer, fontsize=6, color="0.4", ha="left", va="bottom")
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png", dpi=PNG_DPI)
@@ -1005,7 +1005,7 @@ def save(figure, path, footer):
     # A 64-colour palette keeps each picture near a third of its RGBA size.
     image = Image.open(buffer).convert("RGB").quantize(colors=64, method=Image.Quantize.MEDIANCUT)
     info = PngImagePlugin.PngInfo()
-    info.add_text("Comment", PNG_NOTE)
+    info.add_text("Comment", note)
     image.save(path, optimize=True, pnginfo=info)
 
 
