@@ -1611,3 +1611,16 @@ baseline. The reset gate has opened before either switch moves, so In
 floats, and its charge, which alone sets the baseline, cannot change while x
 is joined to both paref and Out. The order that matters is that of the reset
 gate against the other two switches.
+
+45. Datasheet refused the mismatch rows at two corners
+======================================================
+
+Once startup_mismatch and function_mismatch ran at typ and at cold (note
+27), ``make datasheet`` stopped with "row startup_mismatch has 60 samples,
+its configuration 30". tools/datasheet.py counted a row's samples over all
+its corners, while the configuration's samples are per corner.
+
+Fix: the samples are counted at each corner, a corner with another count is
+refused, and the mismatch table gives one line for each corner. Test cases
+with samples at typ and cold, and with one cold sample missing, are in
+tests/test_datasheet.py.
