@@ -7,6 +7,8 @@ channel: whole channel from power-up, 12 fC into 50 pF, reset and recovery
 .param trel=1.2m tinj={trel+1u} trst={trel+2u}
 .param paref=0.46
 .include cells/preamp.sp
+.include benches/board.sp
+.param cbp=33n cbpc=33n
 .option method=gear reltol=1e-4
 
 * tighter truncation tolerance through the start-up of the reference, where
@@ -16,8 +18,11 @@ channel: whole channel from power-up, 12 fC into 50 pF, reset and recovery
 * channel and board
 * The supply ramps from 0 V, so the bias start-up is part of every run.
 vdd   vdd  0    pwl(0 0 10u {vdd})
-xdut  in   out  rstb bw0  bw1  lvl  paref rset vdd  0    preamp
-rset  rset 0    4.22k
+xdut  in   out  rstb bw0  bw1  lvl  paref rset vbp  vbpc vdd  0    preamp
+rset  rset 0    4.42k
+* filter capacitors on the board
+xfbp  vbp  vdd  board_filter cap={cbp}
+xfbpc vbpc vdd  board_filter cap={cbpc}
 rlvl  lvl  0    1k
 vparef paref 0   {paref}
 xcl   out  0    cap_cmim w=14.1u l=14.1u

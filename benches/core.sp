@@ -5,6 +5,8 @@ core: rise time of the core and its bias, 12 fC into a 50 pF strip
 .param q=12f cdet=50p
 .param vstep={q*3000/10/cdet}
 .param paref=0.46
+.include benches/board.sp
+.param cbp=33n cbpc=33n
 * KLU, because in the extracted core each rppd segment's body is a node of
 * its own, held by 1e15 ohm. With the default solver the cold transient had
 * not passed 0.5 us after 10 minutes. With KLU the whole run takes 4 minutes.
@@ -14,7 +16,10 @@ core: rise time of the core and its bias, 12 fC into a 50 pF strip
 vdd   vdd  0    {vdd}
 xcore in   out  rstb lvl  paref vbp  vbpc vbnc vdd  0    preamp_core
 xbias rset vbp  vbpc vbnc vdd  0    preamp_bias
-rset  rset 0    4.22k
+rset  rset 0    4.42k
+* filter capacitors on the board
+xfbp  vbp  vdd  board_filter cap={cbp}
+xfbpc vbpc vdd  board_filter cap={cbpc}
 rlvl  lvl  0    1k
 vparef paref 0   {paref}
 xcl   out  0    cap_cmim w=14.1u l=14.1u

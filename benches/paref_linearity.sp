@@ -7,12 +7,17 @@ paref_linearity: gain for +2 to +40 fC into a 50 pF strip, lvl mode
 .param v1={q1*300/cdet} v2={q2*300/cdet} v3={q3*300/cdet}
 .param v4={q4*300/cdet} v5={q5*300/cdet} v6={q6*300/cdet}
 .include cells/preamp.sp
+.include benches/board.sp
+.param cbp=33n cbpc=33n
 .option method=gear reltol=1e-4
 
 * channel and board
 vdd    vdd   0     {vdd}
-xdut   in    out   rstb bw0  bw1  lvl  paref rset vdd  0    preamp
-rset   rset  0     4.22k
+xdut   in    out   rstb bw0  bw1  lvl  paref rset vbp  vbpc vdd  0    preamp
+rset   rset  0     4.42k
+* filter capacitors on the board
+xfbp  vbp  vdd  board_filter cap={cbp}
+xfbpc vbpc vdd  board_filter cap={cbpc}
 xcl    out   0     cap_cmim w=14.1u l=14.1u
 * pad route
 xcin   in    0     cap_cmim w=4.2u  l=4.2u

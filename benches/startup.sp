@@ -5,6 +5,8 @@ startup: supply ramps of 1 us and 100 us with reset held, 50 pF strip
 .param cdet=50p ramp=1u
 .param paref=0.46
 .include cells/preamp.sp
+.include benches/board.sp
+.param cbp=33n cbpc=33n
 .option method=gear reltol=1e-4
 
 * While the 100 us bias filter still holds vbp at the supply, n1 has no
@@ -22,8 +24,11 @@ startup: supply ramps of 1 us and 100 us with reset held, 50 pF strip
 * The live operating point takes the final supply from vfin instead.
 vdd   vdd  0    pwl(0 0 {ramp} {vdd})
 vfin  fin  0    {vdd}
-xdut  in   out  rstb bw0  bw1  lvl  paref rset vdd  0    preamp
-rset  rset 0    4.22k
+xdut  in   out  rstb bw0  bw1  lvl  paref rset vbp  vbpc vdd  0    preamp
+rset  rset 0    4.42k
+* filter capacitors on the board
+xfbp  vbp  vdd  board_filter cap={cbp}
+xfbpc vbpc vdd  board_filter cap={cbpc}
 rlvl  lvl  0    1k
 vparef paref 0   {paref}
 xcl   out  0    cap_cmim w=14.1u l=14.1u

@@ -7,14 +7,19 @@ supply: charge gain at 1.08, 1.20 and 1.32 V, 12 fC into a 50 pF strip
 .param vsupply={vdd}
 .param paref=0.46
 .include cells/preamp.sp
+.include benches/board.sp
+.param cbp=33n cbpc=33n
 .option method=gear reltol=1e-4
 
 * channel and board
 * The supply is set from the control block in absolute values, so every
 * level that follows it uses vsupply.
 vdd   vdd  0    {vsupply}
-xdut  in   out  rstb bw0  bw1  lvl  paref rset vdd  0    preamp
-rset  rset 0    4.22k
+xdut  in   out  rstb bw0  bw1  lvl  paref rset vbp  vbpc vdd  0    preamp
+rset  rset 0    4.42k
+* filter capacitors on the board
+xfbp  vbp  vdd  board_filter cap={cbp}
+xfbpc vbpc vdd  board_filter cap={cbpc}
 rlvl  lvl  0    1k
 vparef paref 0   {paref}
 xcl   out  0    cap_cmim w=14.1u l=14.1u

@@ -1,5 +1,5 @@
 * -----------------------------------------------------------------------------
-* preamp_bias.sp  Constant-gm beta-multiplier bias with start-up
+* preamp_bias.sp  Constant-gm bias with start-up and line drivers
 * -----------------------------------------------------------------------------
 .subckt preamp_bias rset vbp vbpc vbnc vdd vss
 
@@ -77,37 +77,50 @@ xst1  vdd    senseb nd     vss  sg13_lv_nmos w=1u    l=1u   ng=1
 xst2  vdd    senseb vbncr  vss  sg13_lv_nmos w=1u    l=1u   ng=1
 
 * -----------------------------------------------------------------------------
-* Filters
+* Line drivers
 * -----------------------------------------------------------------------------
+* Every channel's load and cascode gates leak a few nA into vbp and vbpc. The
+* lines are driven from copies of the reference, so that this current never
+* returns into xp2, whose current every load copies. Their filter capacitors
+* are on the board, from the vbp and vbpc pins to vdd.
 
-* load gate
-* 2.67 Mohm and 38 pF give 102 us, a 1.56 kHz pole (1.94 kHz in the fast
-* corner). rppd holds the time constant within -20/+22 % over the corners,
-* which keeps power-up settling under 1 ms. Note that the gate current of
-* xm4 (about 2 nA) drops about 6 mV across the resistor, and rset was chosen
-* with it included.
-xrf1  vbpr   vbp    vdd    rppd  w=0.5u l=5200u
-* six units, because the kit's rules allow at most 5625 um2 in one MIM
-xcf1a vbp    vdd    cap_cmim w=65.3u l=65.3u
-xcf1b vbp    vdd    cap_cmim w=65.3u l=65.3u
-xcf1c vbp    vdd    cap_cmim w=65.3u l=65.3u
-xcf1d vbp    vdd    cap_cmim w=65.3u l=65.3u
-xcf1e vbp    vdd    cap_cmim w=65.3u l=65.3u
-xcf1f vbp    vdd    cap_cmim w=65.3u l=65.3u
+* load gate, 6 units
+* 128 channels draw about 1 uA from the line at 60 C, 1 % of the driver's
+* current.
+* unit copy, cascoded as xp2
+xpm   am     vbpr   vdd    vdd  sg13_lv_pmos w=5u    l=2u   ng=1
+xpmc  nm     vbpcr  am     vdd  sg13_lv_pmos w=5u    l=0.3u ng=1
+* The NMOS mirror is cascoded from vbncr, so both sides see the same drain
+* voltage. Without it, DIBL at 1.32 V and -20 C put 13 % more current into
+* the line.
+xnmc  nm     vbncr  nms    vss  sg13_lv_nmos w=10u   l=0.5u ng=1
+* long, because a copy of xn1 at 0.13 um put a sigma of 9 % on the loads
+xnm   nms    nm     vss    vss  sg13_lv_nmos w=10u   l=2u   ng=1
+* 6 units
+xndc  vbp    vbncr  nds    vss  sg13_lv_nmos w=60u   l=0.5u ng=6
+xnd   nds    nm     vss    vss  sg13_lv_nmos w=60u   l=2u   ng=6
+* 6 units of xp2 and xpc2
+xpd   ad     vbp    vdd    vdd  sg13_lv_pmos w=30u   l=2u   ng=6
+xpdc  vbp    vbpcr  ad     vdd  sg13_lv_pmos w=30u   l=0.3u ng=6
 
 * cascode gate
-* 8.8 Mohm and 12 pF, 120 us (1.76 kHz in the fast corner). Returned to vdd
-* like the load gate, so that n2 follows a supply step and xm4 keeps its
-* drain-source voltage. The resistor body sits in the vdd n-well for the
-* same reason.
-xrf2  vbpcr  vbpc   vdd    rhigh w=0.5u l=2980u
-xcf2a vbpc   vdd    cap_cmim w=64u l=64u
-xcf2b vbpc   vdd    cap_cmim w=64u l=64u
+* copy of xpb and xnb, whose sink holds the line within tens of uV of vbpcr
+xpbd  vbpc   vbpc   vdd    vdd  sg13_lv_pmos w=0.8u  l=4u   ng=1
+xnbd  vbpc   nd     vss    vss  sg13_lv_nmos w=20u   l=0.4u ng=2
+
+* aux cascode gate
+* copy of xp5 and xn5
+xp5d  vbncd  vbpr   vdd    vdd  sg13_lv_pmos w=1.25u l=2u   ng=1
+xn5d  vbncd  vbncd  vss    vss  sg13_lv_nmos w=0.5u  l=0.3u ng=1
+
+* -----------------------------------------------------------------------------
+* Filter
+* -----------------------------------------------------------------------------
 
 * aux cascode gate
 * 4.4 Mohm and 5 pF, 25 us. Unfiltered, this line adds about 200 e through the
 * boosted cascode.
-xrf3  vbncr  vbnc   vss    rhigh w=0.5u l=1480u
+xrf3  vbncd  vbnc   vss    rhigh w=0.5u l=1480u
 xcf3  vbnc   vss    cap_cmim w=58u l=58u
 
 .ends preamp_bias

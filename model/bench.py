@@ -52,9 +52,11 @@ def figures(text, names):
 def step_deck(charge, model, osdi):
     """The tran testbench at one charge, on the transistors or on the model."""
     text = (ROOT / "benches" / "tran.sp").read_text()
-    if not re.search(r"(?m)^\.param q=12f ", text) or ".include cells/preamp.sp" not in text:
+    if (not re.search(r"(?m)^\.param q=12f ", text) or ".include cells/preamp.sp" not in text
+            or ".include benches/board.sp" not in text):
         raise RuntimeError("benches/tran.sp no longer has the lines that the model testbench replaces")
     text = re.sub(r"(?m)^\.param q=12f ", f".param q={charge} ", text)
+    text = text.replace(".include benches/board.sp", ".include board.sp")
     if model:
         text = text.replace(".include cells/preamp.sp", ".include header.spice\n.include preamp_card.sp")
         text = re.sub(r"(?m)^(xdut .*) preamp$", r"\1 preamp_model", text)
@@ -83,6 +85,7 @@ def run(folder):
     # block simulations and fit
     for deck in ("blocks_ac.sp", "blocks_dc.sp"):
         shutil.copy(ROOT / "model" / deck, folder / deck)
+    shutil.copy(ROOT / "benches" / "board.sp", folder / "board.sp")
     simulate(folder, "blocks_ac.sp")
     point = fit.read_operating_point(folder / "blocks_op.txt")
     (folder / "base.spice").write_text(f".param base={point['base_v']:.9g}\n")

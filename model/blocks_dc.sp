@@ -5,6 +5,8 @@ blocks_dc: open-loop DC transfer and reset conductance of the channel
 .include header.spice
 .include cells.spice
 .include base.spice
+.include board.sp
+.param cbp=33n cbpc=33n
 .param paref=0.46
 
 vdd   vdd  0    {vdd}
@@ -12,8 +14,10 @@ rlvl  lvl  0    1k
 vparef paref 0   {paref}
 
 * transfer: In forced, Out free, reset open
-xta   ina  outa rsta bwa0 bwa1 lvl  paref rseta vdd  0    preamp
-rseta rseta 0   4.22k
+xta   ina  outa rsta bwa0 bwa1 lvl  paref rseta vbpa vbpca vdd 0 preamp
+rseta rseta 0   4.42k
+xfbpa vbpa vdd board_filter cap={cbp}
+xfbpca vbpca vdd board_filter cap={cbpc}
 vrsta rsta 0    {vdd}
 rbwa0 bwa0 0    1k
 rbwa1 bwa1 0    1k
@@ -23,14 +27,18 @@ vina  ina  0    {base}
 * The switch current is taken as the difference of the two, so the input
 * device's gate current cancels.
 vrst  rst  0    0
-xsp   inp  outp rst  bwp0 bwp1 lvl  paref rsetp vdd  0    preamp
-rsetp rsetp 0   4.22k
+xsp   inp  outp rst  bwp0 bwp1 lvl  paref rsetp vbpp vbpcp vdd 0 preamp
+rsetp rsetp 0   4.42k
+xfbpp vbpp vdd board_filter cap={cbp}
+xfbpcp vbpcp vdd board_filter cap={cbpc}
 rbwp0 bwp0 0    1k
 rbwp1 bwp1 0    1k
 vinp  inp  0    {base}
 voutp outp 0    {base + 5m}
-xsm   inm  outm rst  bwm0 bwm1 lvl  paref rsetm vdd  0    preamp
-rsetm rsetm 0   4.22k
+xsm   inm  outm rst  bwm0 bwm1 lvl  paref rsetm vbpm vbpcm vdd 0 preamp
+rsetm rsetm 0   4.42k
+xfbpm vbpm vdd board_filter cap={cbp}
+xfbpcm vbpcm vdd board_filter cap={cbpc}
 rbwm0 bwm0 0    1k
 rbwm1 bwm1 0    1k
 vinm  inm  0    {base}

@@ -204,7 +204,7 @@ def test_fit_of_a_folder(tmp_path, capsys):
     assert float(printed["reset_half_mv"]) == pytest.approx(550.0, abs=1)
     card = (tmp_path / "card.sp").read_text()
     assert ".model preamp_card preamp_va gm=0.015" in card
-    assert ".subckt preamp_model in out rstb bw0 bw1 lvl paref rset vdd vss" in card
+    assert ".subckt preamp_model in out rstb bw0 bw1 lvl paref rset vbp vbpc vdd vss" in card
 
 
 def test_fit_fails_on_a_missing_file(tmp_path):
