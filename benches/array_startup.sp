@@ -136,9 +136,9 @@ foreach ramp_us 1 100
     end
     if $started = 1
       let deviation = abs(v(out{$ch}) - final_out)
-      meas tran settled_{$ch} when deviation=1m cross=last
-      if settled_{$ch}*1e6 > ready
-        let ready = settled_{$ch}*1e6
+      let settled = vecmax(time*(deviation gt 1m))
+      if settled*1e6 > ready
+        let ready = settled*1e6
       end
     end
   end
