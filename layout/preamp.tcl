@@ -93,12 +93,13 @@ set x_left [expr {$x_bw + $bw_x1}]
 
 # The bias generator stands over the core, unrotated like the core, so its
 # replicas of xm1 and of the load unit keep their fingers in the same
-# direction. vbpc's pin is placed straight over the core's, so the longest
-# run is vbp's, in the lower of two tracks under the bias's vss rail.
-set y_track_vbp  [expr {$core_y2 + 2.0}]
+# direction. vbp's pin is placed straight over the core's, so the longest
+# run is vbpc's, in the lowest of three tracks under the bias's vss rail.
+set y_track_vbpc [expr {$core_y2 + 2.0}]
+set y_track_vbp  [expr {$core_y2 + 3.5}]
 set y_track_vbnc [expr {$core_y2 + 5.0}]
 set y_bias       [expr {$core_y2 + 8.0 - $bias_y1}]
-set x_bias [expr {[lindex [at $core vbpc] 0] - [lindex [at $bias vbpc] 0]}]
+set x_bias [expr {[lindex [at $core vbp] 0] - [lindex [at $bias vbp] 0]}]
 getcell preamp_bias child 0 0 parent [um $x_bias] [um $y_bias]
 
 proc moved {point {block bw}} {
@@ -180,19 +181,24 @@ foreach bit {bw0 bw1} {
 }
 
 # ---- bias lines -------------------------------------------------------------
-# vbpc and vbp leave the core upward in Metal2 and vbnc in Metal4, all away
+# vbp and vbpc leave the core upward in Metal2 and vbnc in Metal4, all away
 # from In, which ends in the lower half of the core. Tracks are Metal3 and
-# the rises into the bias's pins Metal4.
+# the rises into the bias's pins Metal4. vbp and vbpc also run on in Metal3
+# to the right edge, where the board's filter capacitors are bonded.
 proc rise {x y1 y2} {
     rect m4 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
 }
+set x_right [expr {$x_bias + $bias_x2}]
 
-lassign [at $core vbpc] x y
-lassign [moved [at $bias vbpc] bias] x_pin y_pin
+lassign [at $core vbp] x y
+lassign [moved [at $bias vbp] bias] x_pin y_pin
 set y_turn [expr {$y_pin - 1.5}]
 rect m2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $y_turn
 stack $x $y_turn 2 4
 rise $x $y_turn $y_pin
+stack $x $y_track_vbp 2 3
+rect m3 $x [expr {$y_track_vbp - 0.3}] $x_right [expr {$y_track_vbp + 0.3}]
+set pin_vbp [list [expr {$x_right - 0.3}] $y_track_vbp]
 
 lassign [at $core vbnc] x y
 lassign [moved [at $bias vbnc] bias] x_pin y_pin
@@ -202,13 +208,14 @@ rect m3 $x [expr {$y_track_vbnc - 0.3}] $x_pin [expr {$y_track_vbnc + 0.3}]
 stack $x_pin $y_track_vbnc 3 4
 rise $x_pin $y_track_vbnc $y_pin
 
-lassign [at $core vbp] x y
-lassign [moved [at $bias vbp] bias] x_pin y_pin
-rect m2 [expr {$x - 0.23}] $y [expr {$x + 0.23}] $y_track_vbp
-stack $x $y_track_vbp 2 3
-rect m3 $x [expr {$y_track_vbp - 0.3}] $x_pin [expr {$y_track_vbp + 0.3}]
-stack $x_pin $y_track_vbp 3 4
-rise $x_pin $y_track_vbp $y_pin
+lassign [at $core vbpc] x y
+lassign [moved [at $bias vbpc] bias] x_pin y_pin
+rect m2 [expr {$x - 0.23}] $y [expr {$x + 0.23}] $y_track_vbpc
+stack $x $y_track_vbpc 2 3
+rect m3 $x [expr {$y_track_vbpc - 0.3}] $x_right [expr {$y_track_vbpc + 0.3}]
+stack $x_pin $y_track_vbpc 3 4
+rise $x_pin $y_track_vbpc $y_pin
+set pin_vbpc [list [expr {$x_right - 0.3}] $y_track_vbpc]
 
 # rset up through the bias's vdd rail to the top edge
 lassign [moved [at $bias rset] bias] x y
@@ -225,6 +232,8 @@ pin bw1   m4 {*}$pin_bw1
 pin lvl   m2 [expr {$x_left + 0.23}] [lindex [at $core lvl] 1]
 pin paref m2 [expr {$x_left + 0.23}] [lindex [at $core paref] 1]
 pin rset  m4 {*}$pin_rset
+pin vbp   m3 {*}$pin_vbp
+pin vbpc  m3 {*}$pin_vbpc
 pin vdd   m1 {*}$pin_vdd
 pin vss   m1 {*}$pin_vss
 cd $out

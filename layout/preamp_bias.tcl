@@ -1,10 +1,11 @@
 # -----------------------------------------------------------------------------
-# preamp_bias.tcl  Layout of the bias generator and its filters
+# preamp_bias.tcl  Layout of the bias generator and its line drivers
 # -----------------------------------------------------------------------------
 
 # ---- device sizes (cells/preamp_bias.sp) ------------------------------------
 # w is the width of one finger in um, nf the fingers of one drawn group.
-# xn1 and xn2 are split in groups for the common-centroid row.
+# xn1 and xn2 are split in groups for the common-centroid row, xnd in two
+# groups on either side of xnm, and xpd in six units like xp2.
 #       name    model          w       l       nf
 set mos_table {
         xn2     sg13_lv_nmos   10      0.13    10
@@ -14,8 +15,16 @@ set mos_table {
         xn4     sg13_lv_nmos   7       0.3     4
         xn3     sg13_lv_nmos   7       0.3     1
         dn3     sg13_lv_nmos   7       0.3     1
+        xnd     sg13_lv_nmos   10      2       3
+        xnm     sg13_lv_nmos   10      2       1
+        dnm     sg13_lv_nmos   10      2       1
+        xndc    sg13_lv_nmos   10      0.5     3
+        xnmc    sg13_lv_nmos   10      0.5     1
+        dnc     sg13_lv_nmos   10      0.5     1
         xnb     sg13_lv_nmos   10      0.4     2
+        xnbd    sg13_lv_nmos   10      0.4     2
         xn5     sg13_lv_nmos   0.5     0.3     1
+        xn5d    sg13_lv_nmos   0.5     0.3     1
         xni     sg13_lv_nmos   0.5     1       1
         xn6     sg13_lv_nmos   0.15    20      1
         xst1    sg13_lv_nmos   1       1       1
@@ -23,26 +32,28 @@ set mos_table {
         xp1     sg13_lv_pmos   5       2       1
         xp2     sg13_lv_pmos   5       2       1
         xp6     sg13_lv_pmos   5       2       1
+        xpm     sg13_lv_pmos   5       2       1
+        xpd     sg13_lv_pmos   5       2       1
         xp5     sg13_lv_pmos   1.25    2       1
+        xp5d    sg13_lv_pmos   1.25    2       1
         dp1     sg13_lv_pmos   5       2       1
         xpc1    sg13_lv_pmos   5       0.3     1
         xpc2    sg13_lv_pmos   5       0.3     1
         xp6c    sg13_lv_pmos   5       0.3     1
+        xpmc    sg13_lv_pmos   5       0.3     1
+        xpdc    sg13_lv_pmos   5       0.3     1
         dpc     sg13_lv_pmos   5       0.3     1
         xpb     sg13_lv_pmos   0.8     4       1
+        xpbd    sg13_lv_pmos   0.8     4       1
         xpi     sg13_lv_pmos   0.5     1       1
 }
 # Segments are joined in series at alternate ends, both ends at the foot.
 #       name   kind    w       l       segments
 set res_table {
-        xrf1   rppd    0.5     5200    50
-        xrf2   rhigh   0.5     2980    40
         xrf3   rhigh   0.5     1480    40
 }
 #       name   w       l
 set cap_table {
-        xcf1   65.3    65.3
-        xcf2   64      64
         xcf3   58      58
 }
 
@@ -223,8 +234,8 @@ proc reach_gate {dev x} {
 # Diode: drain column joined to the gate strip in Metal1.
 proc diode {dev} {
     set x [col $dev 0]
-    set y1 [expr {[dict get $dev gate] eq "top" ? [top $dev] - 0.1 : [strip $dev]}]
-    set y2 [expr {[dict get $dev gate] eq "top" ? [strip $dev] : [dict get $dev y] + 0.1}]
+    set y1 [expr {[dict get $dev gate] eq "top" ? [top $dev] - 0.1 : [strip $dev] - 0.08}]
+    set y2 [expr {[dict get $dev gate] eq "top" ? [strip $dev] + 0.08 : [dict get $dev y] + 0.1}]
     rect m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
 }
 
@@ -262,17 +273,6 @@ proc outlet {x foot y_pin y_plate} {
     rect m4 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] $y_pin
 }
 
-# Bottom plates joined in Metal5 and top plates in TopMetal1 across the
-# 1 um gap between two capacitors, which runs along y or along x.
-proc bridge {x y across} {
-    set a [expr {$across eq "x" ? 1.5 : 2.0}]
-    set b [expr {$across eq "x" ? 2.0 : 1.5}]
-    rect m5 [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
-    set a [expr {$across eq "x" ? 2.5 : 2.0}]
-    set b [expr {$across eq "x" ? 2.0 : 2.5}]
-    rect m6 [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
-}
-
 proc cap {cell name x y} {
     global size
     place $cell cap_cmim [dict create w [dict get $size($name) w] l [dict get $size($name) l] \
@@ -280,80 +280,37 @@ proc cap {cell name x y} {
 }
 
 # ---- floorplan --------------------------------------------------------------
-# Three columns of filter capacitors stand on a vss rail and under a vdd
-# rail: xcf2a and xcf2b on the left, xcf3 under the transistors in the
-# middle, and the six xcf1 units in two rows on the right. Each filter
-# resistor lies under its own capacitors, xrf1 and xrf2 in an n-well tied to
-# the vdd bottom plates above them, xrf3 over the substrate under the vss
-# plate of xcf3. The filtered lines leave on the bottom edge, rset on the
-# top edge.
+# xcf3 stands on the vss rail with xrf3 under it, and the transistors stand
+# over it under the vdd rail: the reference NMOS rows with the line mirror
+# beside them, the start-up row, the bus band and the PMOS rows in one
+# n-well. Lines to the rows run in Metal4 channels at the left edge and
+# right of the line mirror. vbp, vbpc and vbnc leave on the bottom edge,
+# rset on the top edge.
 load preamp_bias_build
 box values 0 0 0 0
 
 set gap    3.0
 set y_cap  6.0
 set y_pin  4.0
-set side1  [dict get $size(xcf1) side]
-set side2  [dict get $size(xcf2) side]
 set side3  [dict get $size(xcf3) side]
-set x_c2   0.0
-set x_c3   [expr {$x_c2 + $side2 + $gap}]
-set x_c1   [expr {$x_c3 + $side3 + $gap}]
-set x_end  [expr {$x_c1 + 3 * $side1 + 2.0}]
-set y_top  [expr {$y_cap + 2 * $side1 + 1.0}]
-set y_rail [expr {$y_top + 1.0}]
-set y_edge [expr {$y_rail + 2.0}]
-
-# ---- capacitors -------------------------------------------------------------
-foreach {dx dy} {0 0 1 0 2 0 0 1 1 1 2 1} tag {a b c d e f} {
-    cap dev_xcf1$tag xcf1 [expr {$x_c1 + $dx * ($side1 + 1.0)}] [expr {$y_cap + $dy * ($side1 + 1.0)}]
-}
-cap dev_xcf2b xcf2 $x_c2 $y_cap
-cap dev_xcf2a xcf2 $x_c2 [expr {$y_cap + $side2 + 1.0}]
-cap dev_xcf3  xcf3 $x_c3 $y_cap
+set x_c3   0.0
 set y_c3top [expr {$y_cap + $side3}]
-set y_c2top [expr {$y_cap + 2 * $side2 + 1.0}]
 
-# plates joined across the gaps
-for {set i 0} {$i < 3} {incr i} {
-    set x [expr {$x_c1 + $i * ($side1 + 1.0)}]
-    bridge [expr {$x + $side1 / 2.0}] [expr {$y_cap + $side1 + 0.5}] y
-    if {$i < 2} {
-        foreach j {0 1} {
-            bridge [expr {$x + $side1 + 0.5}] [expr {$y_cap + $j * ($side1 + 1.0) + $side1 / 2.0}] x
-        }
-    }
-}
-bridge [expr {$x_c2 + $side2 / 2.0}] [expr {$y_cap + $side2 + 0.5}] y
-
-# ---- rails ------------------------------------------------------------------
-rect m3 0 0 $x_end 2.0
-rect m3 0 $y_rail $x_end $y_edge
-foreach x [list [expr {$x_c3 + 2.0}] [expr {$x_c3 + $side3 - 4.0}]] {
-    rect m3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] [expr {$y_cap + 0.5}]
-    stack $x [expr {$y_cap + 0.5}] 3 5
-}
-foreach x [list [expr {$x_c1 + 10.0}] [expr {$x_c1 + 1.5 * $side1}] [expr {$x_end - 1.5 * $side1}] [expr {$x_end - 10.0}]] {
-    rect m3 [expr {$x - 0.3}] [expr {$y_top - 0.5}] [expr {$x + 0.3}] $y_edge
-    stack $x [expr {$y_top - 0.5}] 3 5
-}
-foreach x [list 10.0 [expr {$side2 - 10.0}]] {
-    rect m3 [expr {$x - 0.3}] [expr {$y_c2top - 0.5}] [expr {$x + 0.3}] $y_edge
-    stack $x [expr {$y_c2top - 0.5}] 3 5
-}
+# ---- capacitor --------------------------------------------------------------
+cap dev_xcf3 xcf3 $x_c3 $y_cap
 
 # ---- transistors ------------------------------------------------------------
 # NMOS rows from the top of xcf3 up, the bus band, then the PMOS rows in
-# one n-well under the vdd rail. Gate strips and straps of the first two
-# rows are taken left to Metal4 lines in a channel at the column's edge.
-set x_b     $x_c3
-set c_rset  [expr {$x_b + 1.0}]
-set c_nd    [expr {$x_b + 2.0}]
-set c_vbpr  [expr {$x_b + 3.0}]
-set c_vbncr [expr {$x_b + 4.0}]
-set x_dev   [expr {$x_b + 5.5}]
-set x_vss   [expr {$x_b + $side3 - 5.0}]
-set y_t0    [expr {$y_c3top + $gap}]
+# one n-well. Gate strips and straps of the reference rows are taken left to
+# Metal4 lines in a channel at the column's edge.
+set x_b      $x_c3
+set c_rset   [expr {$x_b + 1.0}]
+set c_nd     [expr {$x_b + 2.0}]
+set c_vbpr   [expr {$x_b + 3.0}]
+set c_vbncr  [expr {$x_b + 4.0}]
+set c_vbncd  [expr {$x_b + 5.0}]
+set x_dev    [expr {$x_b + 6.5}]
+set y_t0     [expr {$y_c3top + $gap}]
 
 # xn1 and xn2: one row of 10 um fingers, xn1 in three groups placed
 # symmetrically among four of xn2, a dummy at each end
@@ -377,6 +334,29 @@ foreach {name gate extra} {
 set x1_right [expr {$x - 0.24}]
 set y_t1 [expr {$y1 + 10 + 0.94}]
 
+# xnm and xnd beside them: 1:6 in 10 um by 2 um fingers, xnm between the two
+# groups of xnd, a dummy at each end
+set x_m [expr {$x1_right + 1.5}]
+set x $x_m
+set rowm {}
+foreach {name gate extra} {
+        dnm  bottom {viasrc 0 viadrn 0}
+        xnd  top    {viasrc 0 viadrn 50}
+        xnm  top    {viasrc 0 viadrn 50}
+        xnd  top    {viasrc 0 viadrn 50}
+        dnm  bottom {viasrc 0 viadrn 0}} {
+    set dev [mos $name $x $y1 $gate [llength $rowm] $extra]
+    lappend rowm [list $name $dev]
+    set x [expr {[dict get $dev right] + 0.24}]
+}
+set xm_right [expr {$x - 0.24}]
+
+# line channel right of the mirror
+set c_nm     [expr {$xm_right + 1.0}]
+set c_vbp    [expr {$c_nm + 1.0}]
+set c_vbpc   [expr {$c_nm + 2.0}]
+set x_vss    [expr {$c_vbpc + 1.5}]
+
 # xn3 and xn4: 1:8 in 7 um fingers, xn3 in the middle, over the centre of
 # the row below
 set w2 7.0
@@ -394,69 +374,115 @@ foreach {name gate extra} {
     lappend row2 [list $name $dev]
     set x [expr {[dict get $dev right] + 0.24}]
 }
-set y_t2 [expr {$y2 + $w2 + 0.94}]
+
+# xnmc and xndc: cascodes in 10 um fingers, each group over its own
+# device in the row below
+set nc_span [expr {2 * [span dnc] + 2 * [span xndc] + [span xnmc] + 4 * 0.24}]
+set x [expr {($x_m + $xm_right) / 2.0 - $nc_span / 2.0}]
+set rowc {}
+foreach {name gate extra} {
+        dnc  bottom {viasrc 0 viadrn 0}
+        xndc top    {viasrc +45 viadrn -45}
+        xnmc top    {viasrc +45 viadrn -45}
+        xndc top    {viasrc +45 viadrn -45}
+        dnc  bottom {viasrc 0 viadrn 0}} {
+    set dev [mos $name $x $y2 $gate [llength $rowc] $extra]
+    lappend rowc [list $name $dev]
+    set x [expr {[dict get $dev right] + 0.24}]
+}
+set y_t2 [expr {$y2 + 10 + 0.94}]
 set y3 [expr {$y_t2 + 1.6}]
 
 # bus band over the start-up row, Metal3, one line a net
-set order {vdd senseb sense vbncr nd vbpr vbpcr}
+set order {vdd senseb sense vbncr nd vbncd vbpc nm vbp vbpr vbpcr}
 set y_band [expr {$y3 + 10 + 2.0}]
 foreach net $order {
     set bus($net) [expr {$y_band + 0.5 + [lsearch $order $net]}]
 }
-set y_nw [expr {$y_band + 8.0}]
+set y_nw [expr {$y_band + [llength $order] + 1.0}]
 
 # PMOS units side by side with a dummy at each end, cascodes in the row
-# above, each over its own unit so that Metal2 joins them straight
+# above, each over its own unit so that Metal2 joins them straight. The six
+# units of xpd stand three on each side of xp1, xp2 and xpm, so their
+# centroid is that of xp2.
 set y_p1 [expr {$y_nw + 1.4}]
 set y_nt [expr {$y_p1 + 5 + 0.75}]
 set y_p2 [expr {$y_nt + 1.61}]
 set x $x_dev
-foreach {name cascode} {dp1 dpc xp6 xp6c xp1 xpc1 xp2 xpc2 xp5 "" dp1 dpc} tag {l 6 1 2 5 r} {
+foreach {name cascode tag} {
+        dp1  dpc  l
+        xpd  xpdc d1
+        xpd  xpdc d2
+        xpd  xpdc d3
+        xp1  xpc1 1
+        xp2  xpc2 2
+        xpm  xpmc m
+        xpd  xpdc d4
+        xpd  xpdc d5
+        xpd  xpdc d6
+        xp6  xp6c 6
+        xp5  ""   5
+        xp5d ""   5d
+        dp1  dpc  r} {
     if {$name eq "dp1"} {
         set unit($tag) [mos dp1 $x $y_p1 top $tag {viasrc 0 viadrn 0}]
-    } elseif {$name eq "xp5"} {
-        set unit($tag) [mos xp5 $x $y_p1 bottom "" {viasrc 0 viadrn 0}]
+    } elseif {$cascode eq ""} {
+        set unit($tag) [mos $name $x $y_p1 bottom $tag {viasrc 0 viadrn 0}]
     } else {
-        set unit($tag) [mos $name $x $y_p1 bottom "" {viasrc 0 viadrn 50}]
+        set unit($tag) [mos $name $x $y_p1 bottom $tag {viasrc 0 viadrn 50}]
     }
     if {$cascode ne ""} {
         set x_cas [expr {$x - [pitch $cascode]}]
         if {$cascode eq "dpc"} {
             set casc($tag) [mos dpc $x_cas $y_p2 bottom $tag {viasrc 0 viadrn 0}]
         } else {
-            set casc($tag) [mos $cascode $x_cas $y_p2 top "" {viasrc +45 viadrn -45}]
+            set casc($tag) [mos $cascode $x_cas $y_p2 top $tag {viasrc +45 viadrn -45}]
         }
     }
     set x [expr {[dict get $unit($tag) right] + 0.24}]
 }
+set drivers {d1 d2 d3 d4 d5 d6}
+set cascoded [concat $drivers {1 2 m 6}]
 
-# xpb beside the cascodes, its top in line with theirs so that one strip
-# carries vbpcr; xpi beside the units
+# xpb and xpbd beside the cascodes, their tops in line with theirs so that
+# one strip carries vbpcr; xpi beside the units, clear of the line channel
 set y_pb [expr {$y_p2 + 5 - [dict get $size(xpb) w]}]
 set part(xpb) [mos xpb [expr {[dict get $casc(r) right] + 1.5}] $y_pb top "" {viasrc 0 viadrn 0}]
 set x_vbpcr [expr {[last $part(xpb)] + 0.9}]
-set part(xpi) [mos xpi [expr {$x_vbpcr + 2.0}] $y_p1 bottom "" {viasrc 0 viadrn 0}]
+set part(xpbd) [mos xpbd [expr {$x_vbpcr + 1.5}] $y_pb top "" {viasrc 0 viadrn 0}]
+set x_vbpc [expr {[last $part(xpbd)] + 0.9}]
+set part(xpi) [mos xpi [expr {max($x_vbpc + 2.0, $c_vbpc + 1.5)}] $y_p1 bottom "" {viasrc 0 viadrn 0}]
 set x_nw2 [expr {[dict get $part(xpi) right] + 4.0}]
 set y_nw2 [expr {$y_p2 + 5 + 0.9}]
 set x_vdd [expr {$x_nw2 - 1.5}]
+set x_end [expr {$x_nw2 + 1.0}]
+set y_rail [expr {$y_nw2 + 1.0}]
+set y_edge [expr {$y_rail + 2.0}]
 
 # start-up and cascode-bias NMOS, sources on the tie below. Their Metal4
 # lines rise to the bus band where those of the PMOS rows come down, so each
 # device is moved right until its lines clear every PMOS line that reaches
 # as low as they reach high.
-set taken [list [mid $unit(1) 0] vbpr [col $unit(5) 0] vbncr $x_vbpcr vbpcr \
-    [col $part(xpi) 0] senseb [expr {[last $part(xpi)] + 0.9}] sense $x_vdd vdd \
-    [col $casc(6) 0] sense [col $casc(1) 0] nd [col $casc(2) 0] vbpr]
+set taken [list [mid $unit(d2) 0] vbp [mid $unit(2) 0] vbpr [mid $unit(d5) 0] vbp \
+    [mid $unit(6) 0] vbpr [col $unit(5) 0] vbncr [col $unit(5d) 0] vbncd \
+    $x_vbpcr vbpcr $x_vbpc vbpc [col $part(xpi) 0] senseb \
+    [expr {[last $part(xpi)] + 0.9}] sense $x_vdd vdd]
+foreach tag $cascoded net {vbp vbp vbp vbp vbp vbp nd vbpr nm sense} {
+    lappend taken [col $casc($tag) 0] $net
+}
 set nets(xnb)  {gate nd   drain vbpcr}
+set nets(xnbd) {gate nd   drain vbpc}
 set nets(xn5)  {gate vbncr drain vbncr}
+set nets(xn5d) {gate vbncd drain vbncd}
 set nets(xni)  {gate sense drain senseb}
 set nets(xn6)  {gate vdd  drain sense}
 set nets(xst1) {gate senseb drain vdd source nd}
 set nets(xst2) {gate senseb drain vdd source vbncr}
 set x $x_dev
-foreach name {xnb xn5 xni xn6 xst1 xst2} {
+foreach name {xnb xnbd xn5 xn5d xni xn6 xst1 xst2} {
     set p [pitch $name]
     set nf [dict get $size($name) nf]
+    set wide [expr {$name in {xnb xnbd}}]
     while 1 {
         set lines {}
         dict for {terminal net} $nets($name) {
@@ -465,7 +491,7 @@ foreach name {xnb xn5 xni xn6 xst1 xst2} {
                     set x_gate [expr {$name eq "xn6" ? $x + 0.15 + $p / 2.0 : $x + 1.05 + $nf * $p}]
                     lappend lines $x_gate $net
                 }
-                drain  { lappend lines [expr {$x + 0.15 + ($name eq "xnb" ? $p : 0)}] $net }
+                drain  { lappend lines [expr {$x + 0.15 + ($wide ? $p : 0)}] $net }
                 source { lappend lines [expr {$x + 0.15 + $p}] $net }
             }
         }
@@ -480,7 +506,7 @@ foreach name {xnb xn5 xni xn6 xst1 xst2} {
         if {$clear} break
         set x [expr {$x + 0.1}]
     }
-    set extra [expr {$name eq "xnb" ? {viasrc 0 viadrn -45} : {viasrc 0 viadrn 0}}]
+    set extra [expr {$wide ? {viasrc 0 viadrn -45} : {viasrc 0 viadrn 0}}]
     # The kit joins the gate contacts of xn6 in Metal1 from end to end, too
     # close to its narrow drain and source pads, so they are kept to the
     # middle and left unjoined.
@@ -488,37 +514,44 @@ foreach name {xnb xn5 xni xn6 xst1 xst2} {
     set part($name) [mos $name $x $y3 top "" $extra]
     set x [expr {[dict get $part($name) right] + 1.6}]
 }
-if {$x > $x_vss} { error "start-up row runs into the vss line" }
+if {[dict get $part(xst2) right] + 1.65 > $c_nm} { error "start-up row runs into the line channel" }
+
+# ---- rails ------------------------------------------------------------------
+rect m3 0 0 $x_end 2.0
+rect m3 0 $y_rail $x_end $y_edge
+foreach x [list [expr {$x_c3 + 2.0}] [expr {$x_c3 + $side3 - 4.0}]] {
+    rect m3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] [expr {$y_cap + 0.5}]
+    stack $x [expr {$y_cap + 0.5}] 3 5
+}
 
 # ---- wells and ties ---------------------------------------------------------
 set x_tap [expr {$x_dev - 0.6}]
 foreach y [list $y_t0 $y_t1 $y_t2] {
     ptap $x_tap [expr {$x_vss + 0.2}] $y
 }
-rect m1 [expr {$x_vss - 0.2}] [expr {$y_c3top - 0.9}] [expr {$x_vss + 0.2}] [expr {$y_t2 + 0.3}]
-stack $x_vss [expr {$y_c3top - 0.6}] 1 5
+rect m1 [expr {$x_vss - 0.2}] 1.0 [expr {$x_vss + 0.2}] [expr {$y_t2 + 0.3}]
+stack $x_vss 1.0 1 3
 
 rect nwell [expr {$x_dev - 2.0}] $y_nw $x_nw2 $y_nw2
 ntap $x_tap [expr {$x_nw2 - 1.0}] $y_nt
 
 # dummies shorted to their ties
-foreach item $row1 {
+foreach item [concat $row1 $rowm] {
     lassign $item name dev
-    if {$name eq "dn1"} { tie $dev $y_t0 1 }
-    if {$name eq "xn1" || $name eq "xn1c"} { tie $dev [expr {$y_t0 + 0.3}] }
+    if {$name in {dn1 dnm}} { tie $dev $y_t0 1 }
+    if {$name in {xn1 xn1c xnd xnm}} { tie $dev [expr {$y_t0 + 0.3}] }
 }
-foreach item $row2 {
+foreach item [concat $row2 $rowc] {
     lassign $item name dev
-    if {$name eq "dn3"} { tie $dev [expr {$y_t1 + 0.15}] 1 }
+    if {$name in {dn3 dnc}} { tie $dev [expr {$y_t1 + 0.15}] 1 }
 }
-tie $unit(l) [expr {$y_nt + 0.43}] 1
-tie $unit(r) [expr {$y_nt + 0.43}] 1
-tie $casc(l) [expr {$y_nt + 0.43}] 1
-tie $casc(r) [expr {$y_nt + 0.43}] 1
-foreach tag {6 1 2 5} { tie $unit($tag) [expr {$y_nt + 0.43}] }
-foreach name {xnb xn5 xni xn6} { tie $part($name) [expr {$y_t2 + 0.15}] }
-tie $part(xpb) [expr {$y_nt + 0.43}]
-tie $part(xpi) [expr {$y_nt + 0.43}]
+foreach tag {l r} {
+    tie $unit($tag) [expr {$y_nt + 0.43}] 1
+    tie $casc($tag) [expr {$y_nt + 0.43}] 1
+}
+foreach tag [concat $cascoded {5 5d}] { tie $unit($tag) [expr {$y_nt + 0.43}] }
+foreach name {xnb xnbd xn5 xn5d xni xn6} { tie $part($name) [expr {$y_t2 + 0.15}] }
+foreach name {xpb xpbd xpi} { tie $part($name) [expr {$y_nt + 0.43}] }
 
 # ---- xn1 and xn2 ------------------------------------------------------------
 # Both drain straps cross the middle half of the row, where xn1 and xn2 have
@@ -582,23 +615,77 @@ set x_yt [expr {[col $mid2 1] + 1.0}]
 trunk $x_xt [expr {$y_x - $h1}] [expr {$y2_x + $h2}] [list $y_x $h1 $y2_x $h2]
 trunk $x_yt [expr {$y_y - $h1}] [expr {$y2_y + $h2}] [list $y_y $h1 $y2_y $h2]
 
-# ---- start-up and cascode-bias NMOS -----------------------------------------
-# xnb: gate nd, drains vbpcr
-set d $part(xnb)
-set y_nb [expr {$y3 + 7.5}]
-strap $d 0 $y_nb 0.4
-reach_gate $d [expr {[last $d] + 0.9}]
-set y_g [tap $d [expr {[last $d] + 0.9}] 4]
-trunk [expr {[last $d] + 0.9}] $y_g $bus(nd) [list $bus(nd) 0.3]
-trunk [col $d 1] [expr {$y_nb - 0.4}] $bus(vbpcr) [list $y_nb 0.4 $bus(vbpcr) 0.3]
+# ---- xnm, xnd and their cascodes --------------------------------------------
+# Drain straps as in xn1 and xn2. The mirror's gate strip goes right to the
+# nm line, which also takes the drain of xnmc.
+set y_nds [expr {$y1 + 3.5}]
+set y_nms [expr {$y1 + 6.5}]
+set firstm [lindex $rowm 1 1]
+set lastm  [lindex $rowm end-1 1]
+foreach item $rowm {
+    lassign $item name dev
+    if {$name eq "xnd"} { strap $dev 0 $y_nds $h1 }
+    if {$name eq "xnm"} { strap $dev 0 $y_nms $h1 }
+    if {$name ne "dnm"} { reach $dev [col $firstm 0] }
+}
+rect m3 [expr {[col $firstm 0] - 0.3}] [expr {$y_nds - $h1}] [expr {[last $lastm] + 0.3}] [expr {$y_nds + $h1}]
+reach $lastm $c_nm
+stack $c_nm [strip $firstm] 1 4
 
-# xn5: diode on vbncr, joined at the bus
-set d $part(xn5)
-reach_gate $d [expr {[last $d] + 0.9}]
-set y_g [tap $d [expr {[last $d] + 0.9}] 4]
-trunk [expr {[last $d] + 0.9}] $y_g $bus(vbncr) [list $bus(vbncr) 0.3]
-set y_d [drop $d 0]
-trunk [col $d 0] $y_d $bus(vbncr) [list $bus(vbncr) 0.3]
+# cascode sources low and drains high, as in xn3 and xn4; their gates, on
+# vbncr, go left over xn3 and xn4 to the channel
+set y_c_nds [expr {$y2 + 1.3}]
+set y_c_nms [expr {$y2 + 3.1}]
+set y_c_vbp [expr {$y2 + 6.9}]
+set y_c_nm  [expr {$y2 + 8.7}]
+set firstc [lindex $rowc 1 1]
+set lastc  [lindex $rowc end-1 1]
+set midc   [lindex $rowc 2 1]
+foreach item $rowc {
+    lassign $item name dev
+    if {$name eq "xndc"} {
+        strap $dev 1 $y_c_nds $h2
+        strap $dev 0 $y_c_vbp $h2
+    } elseif {$name eq "xnmc"} {
+        strap $dev 1 $y_c_nms $h2
+        strap $dev 0 $y_c_nm $h2
+    }
+    if {$name ne "dnc"} { reach $dev [col $firstc 0] }
+}
+set xca [expr {[col $firstc 0] - 0.3}]
+rect m3 $xca [expr {$y_c_nds - $h2}] [expr {[last $lastc] + 0.3}] [expr {$y_c_nds + $h2}]
+rect m3 $xca [expr {$y_c_vbp - $h2}] [expr {$c_vbp + 0.3}] [expr {$y_c_vbp + $h2}]
+rect m3 [expr {[col $midc 0] - 0.3}] [expr {$y_c_nm - $h2}] [expr {$c_nm + 0.3}] [expr {$y_c_nm + $h2}]
+reach $firstc $c_vbncr
+stack $c_vbncr [strip $firstc] 1 4
+
+# nds and nms between the rows
+set x_ndst [expr {([col $firstc 0] + [last $firstc]) / 2.0}]
+set x_nmst [mid $midc 0]
+trunk $x_ndst [expr {$y_nds - $h1}] [expr {$y_c_nds + $h2}] [list $y_nds $h1 $y_c_nds $h2]
+trunk $x_nmst [expr {$y_nms - $h1}] [expr {$y_c_nms + $h2}] [list $y_nms $h1 $y_c_nms $h2]
+
+# ---- start-up and cascode-bias NMOS -----------------------------------------
+# xnb and xnbd: gates nd, drains vbpcr and vbpc
+set y_nb [expr {$y3 + 7.5}]
+foreach name {xnb xnbd} net {vbpcr vbpc} {
+    set d $part($name)
+    strap $d 0 $y_nb 0.4
+    reach_gate $d [expr {[last $d] + 0.9}]
+    set y_g [tap $d [expr {[last $d] + 0.9}] 4]
+    trunk [expr {[last $d] + 0.9}] $y_g $bus(nd) [list $bus(nd) 0.3]
+    trunk [col $d 1] [expr {$y_nb - 0.4}] $bus($net) [list $y_nb 0.4 $bus($net) 0.3]
+}
+
+# xn5 and xn5d: diodes on vbncr and vbncd, joined at the bus
+foreach name {xn5 xn5d} net {vbncr vbncd} {
+    set d $part($name)
+    reach_gate $d [expr {[last $d] + 0.9}]
+    set y_g [tap $d [expr {[last $d] + 0.9}] 4]
+    trunk [expr {[last $d] + 0.9}] $y_g $bus($net) [list $bus($net) 0.3]
+    set y_d [drop $d 0]
+    trunk [col $d 0] $y_d $bus($net) [list $bus($net) 0.3]
+}
 
 # xni: gate sense, drain senseb
 set d $part(xni)
@@ -628,36 +715,53 @@ foreach name {xst1 xst2} net {nd vbncr} {
 }
 
 # ---- PMOS units and cascodes ------------------------------------------------
-# vbpr: unit gates, down to the bus
-set y_g [tap $unit(1) [mid $unit(1) 0] 4]
-reach $unit(6) [last $unit(5)]
-trunk [mid $unit(1) 0] $bus(vbpr) $y_g [list $bus(vbpr) 0.3]
+# unit gates in four strips, each down to the bus: vbpr on xp1 to xpm and on
+# xp6 to xp5d, vbp on each group of xpd
+foreach {first final tag net} {d1 d3 d2 vbp  1 m 2 vbpr  d4 d6 d5 vbp  6 5d 6 vbpr} {
+    reach $unit($first) [last $unit($final)]
+    set y_g [tap $unit($tag) [mid $unit($tag) 0] 4]
+    trunk [mid $unit($tag) 0] $bus($net) $y_g [list $bus($net) 0.3]
+}
 
-# a1, a2, a6 in Metal2, unit drain to cascode source
-foreach tag {6 1 2} {
+# unit drain to cascode source in Metal2
+foreach tag $cascoded {
     set x [col $unit($tag) 0]
     rect m2 [expr {$x - 0.13}] [expr {$y_p1 + 3.0}] [expr {$x + 0.13}] [expr {$y_p2 + 1.5}]
 }
 
+# ad: the six xpd drains joined in Metal3 over the n-tap row
+set y_ad [expr {$y_nt + 0.43}]
+foreach tag $drivers { stack [col $unit($tag) 0] $y_ad 2 3 }
+rect m3 [expr {[col $unit(d1) 0] - 0.23}] [expr {$y_ad - 0.23}] \
+    [expr {[col $unit(d6) 0] + 0.23}] [expr {$y_ad + 0.23}]
+
 # cascode drains down to the bus band
-foreach tag {6 1 2} net {sense nd vbpr} {
+foreach tag $cascoded net {vbp vbp vbp vbp vbp vbp nd vbpr nm sense} {
     set x [col $casc($tag) 0]
     set y [expr {$y_p2 + 3.75}]
     stack $x $y 2 4
     trunk $x $bus($net) $y [list $bus($net) 0.3]
 }
 
-# xp5 drain, vbncr
-set x [col $unit(5) 0]
-set y [expr {$y_p1 + 0.625}]
-stack $x $y 1 4
-trunk $x $bus(vbncr) $y [list $bus(vbncr) 0.3]
+# xp5 and xp5d drains, vbncr and vbncd
+foreach tag {5 5d} net {vbncr vbncd} {
+    set x [col $unit($tag) 0]
+    set y [expr {$y_p1 + 0.625}]
+    stack $x $y 1 4
+    trunk $x $bus($net) $y [list $bus($net) 0.3]
+}
 
 # vbpcr: cascode gates and xpb, down the side of the units
-reach $casc(6) $x_vbpcr
+reach $casc(d1) $x_vbpcr
 diode $part(xpb)
 set y_g [tap $part(xpb) $x_vbpcr 4]
 trunk $x_vbpcr $bus(vbpcr) $y_g [list $bus(vbpcr) 0.3]
+
+# vbpc: xpbd
+reach $part(xpbd) $x_vbpc
+diode $part(xpbd)
+set y_g [tap $part(xpbd) $x_vbpc 4]
+trunk $x_vbpc $bus(vbpc) $y_g [list $bus(vbpc) 0.3]
 
 # xpi: gate sense, drain senseb
 set d $part(xpi)
@@ -676,72 +780,51 @@ rect m3 [expr {$x_vdd - 0.3}] [expr {$y_nt + 0.43}] [expr {$x_vdd + 0.3}] $y_edg
 
 # ---- channel lines ----------------------------------------------------------
 set x_bl [expr {$x_b + 0.5}]
-set x_br [expr {$x_b + $side3 - 0.5}]
-foreach net {vdd senseb sense vbncr nd} {
+set x_br [expr {$x_end - 0.5}]
+foreach net $order {
     rect m3 $x_bl [expr {$bus($net) - 0.3}] $x_br [expr {$bus($net) + 0.3}]
 }
 trunk $c_rset $y_rset $y_edge [list $y_rset 0.45]
 trunk $c_nd [strip $first1] $bus(nd) [list $y2_nd $h2 $bus(nd) 0.3]
 trunk $c_vbpr $y2_vbpr $bus(vbpr) [list $y2_vbpr $h2 $bus(vbpr) 0.3]
+trunk $c_vbncr [strip $first2] $bus(vbncr) [list $bus(vbncr) 0.3]
+trunk $c_nm [strip $firstm] $bus(nm) [list $y_c_nm $h2 $bus(nm) 0.3]
+trunk $c_vbp 0 $bus(vbp) [list $y_c_vbp $h2 $bus(vbp) 0.3]
+trunk $c_vbpc 0 $bus(vbpc) [list $bus(vbpc) 0.3]
 
-# ---- filter resistors -------------------------------------------------------
-# xrf1 and xrf2 lie in n-wells whose ties are stacked up into the vdd bottom
-# plates above them, so the bodies are vdd as in the schematic.
+# ---- filter -----------------------------------------------------------------
+# xrf3 lies over the substrate under the vss plate of xcf3. Its filtered end
+# goes to the vbnc pin and up into the top plate.
 set y_res 9.0
-set res_pitch [expr {[dict get $size(xrf1) w] + 0.48}]
-set x_r1 [expr {$x_c1 + 5.0}]
-lassign [resistor xrf1 $x_r1 $y_res] r1_in r1_out foot r1_top
-set x_r2 [expr {$side2 - 6.0 - ([dict get $size(xrf2) nx] - 1) * $res_pitch - 0.5}]
-lassign [resistor xrf2 $x_r2 $y_res] r2_out r2_in foot r2_top
-set x_r3 [expr {$c_vbncr - 0.25}]
+set x_r3 [expr {$c_vbncd - 0.25}]
 lassign [resistor xrf3 $x_r3 $y_res] r3_in r3_out foot r3_top
-
-foreach x_r [list $x_r1 $x_r2] r_top [list $r1_top $r2_top] name {xrf1 xrf2} {
-    set x_far [expr {$x_r + ([dict get $size($name) nx] - 1) * $res_pitch + 0.5}]
-    set y_tie [expr {$r_top + 1.5}]
-    rect nwell [expr {$x_r - 2.0}] [expr {$y_res - 2.0}] [expr {$x_far + 2.0}] [expr {$y_tie + 2.0}]
-    ntap $x_r $x_far $y_tie
-    foreach f {0.1 0.5 0.9} {
-        stack [expr {$x_r + $f * ($x_far - $x_r)}] [expr {$y_tie + 0.43}] 1 5
-    }
-}
-
-# vbpr, vbpcr and vbncr from the bus band down to their resistors
-rect m3 $x_bl [expr {$bus(vbpr) - 0.3}] [expr {$r1_in + 0.3}] [expr {$bus(vbpr) + 0.3}]
-rect m3 [expr {$r2_in - 0.3}] [expr {$bus(vbpcr) - 0.3}] $x_br [expr {$bus(vbpcr) + 0.3}]
-stack $r1_in $foot 1 4
-trunk $r1_in $foot $bus(vbpr) [list $bus(vbpr) 0.3]
-stack $r2_in $foot 1 4
-trunk $r2_in $foot $bus(vbpcr) [list $bus(vbpcr) 0.3]
 stack $r3_in $foot 1 4
-trunk $r3_in $foot $bus(vbncr) [list $bus(vbncr) 0.3]
-
-# filtered ends to the pins and the top plates
-set y_plate [expr {$y_cap + 2.5}]
-outlet $r1_out $foot $y_pin $y_plate
-outlet $r2_out $foot $y_pin $y_plate
-outlet $r3_out $foot $y_pin $y_plate
+trunk $r3_in $foot $bus(vbncd) [list $bus(vbncd) 0.3]
+outlet $r3_out $foot $y_pin [expr {$y_cap + 2.5}]
 
 # ---- one flat cell, ports in the subcircuit's order -------------------------
+# vbpr gets a plain label so that extracted netlists keep its name for
+# probes.
 select top cell
 flatten preamp_bias
 load preamp_bias
 pin rset m4 $c_rset [expr {$y_edge - 0.3}]
-pin vbp  m4 $r1_out 0.3
-pin vbpc m4 $r2_out 0.3
+pin vbp  m4 $c_vbp 0.3
+pin vbpc m4 $c_vbpc 0.3
 pin vbnc m4 $r3_out 0.3
 pin vdd  m3 [expr {$x_end / 2.0}] [expr {$y_rail + 1.0}]
 pin vss  m3 [expr {$x_end / 2.0}] 1.0
+box values [um [expr {$x_br - 0.5}]] [um $bus(vbpr)] [um [expr {$x_br - 0.5}]] [um $bus(vbpr)]
+label vbpr c m3
 cd $out
 save preamp_bias
 gds write preamp_bias_magic.gds
 
 # ---- EXTBlock and nSD -------------------------------------------------------
-# Magic writes rppd and rhigh without EXTBlock (111/0), and rhigh without
-# nSD (7/0). Both are added here over each resistor's poly, 0.18 um wider,
-# with gaps under 0.31 um closed, nSD only inside the boxes given for the
-# rhigh resistors. Only this step writes preamp_bias.gds, so a run that
-# stops early leaves none behind.
+# Magic writes rhigh without EXTBlock (111/0) and without nSD (7/0). Both
+# are added here over the resistor's poly, 0.18 um wider, with gaps under
+# 0.31 um closed, nSD only inside the box given for xrf3. Only this step
+# writes preamp_bias.gds, so a run that stops early leaves none behind.
 set extblock {
 import sys
 import klayout.db as db
@@ -760,11 +843,7 @@ for text in sys.argv[3:]:
 top.shapes(layout.layer(7, 0)).insert(block & boxes)
 layout.write(sys.argv[2])
 }
-set rhigh_boxes {}
-foreach name {xrf2 xrf3} {
-    lassign $area($name) x1 y1 x2 y2
-    lappend rhigh_boxes "$x1,$y1,$x2,$y2"
-}
-exec python3 - preamp_bias_magic.gds preamp_bias.gds {*}$rhigh_boxes << $extblock
+lassign $area(xrf3) x1 y1 x2 y2
+exec python3 - preamp_bias_magic.gds preamp_bias.gds "$x1,$y1,$x2,$y2" << $extblock
 file delete preamp_bias_magic.gds
 quit -noprompt
