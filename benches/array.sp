@@ -14,7 +14,7 @@ array: twelve channels on one bias: 12 fC into each, 260 fC into channel 5, then
 .param paref=0.46
 .include cells/preamp_array.sp
 .include benches/board.sp
-.param cbp=33n cbpc=33n
+.param cbp=33n cbpc=33n cbpcg=3.9n
 .option method=gear reltol=1e-4 klu
 
 * strip on its divider, with the pad route
@@ -33,7 +33,7 @@ xdut  in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11
 rset  rset 0    4.42k
 * filter capacitors on the board
 xfbp  vbp  vdd  board_filter cap={cbp}
-xfbpc vbpc vdd  board_filter cap={cbpc}
+xfbpc vbpc vdd 0 board_split cap={cbpc} capg={cbpcg}
 rlvl  lvl  0    1k
 vparef paref 0   {paref}
 

@@ -6,7 +6,7 @@ array_startup: supply ramps of 1 us and 100 us with reset held, twelve channels 
 .param paref=0.46
 .include cells/preamp_array.sp
 .include benches/board.sp
-.param cbp=33n cbpc=33n
+.param cbp=33n cbpc=33n cbpcg=3.9n
 .option method=gear reltol=1e-4 klu
 
 * Until the bias lines come down from the supply, n1 has no conducting path
@@ -34,7 +34,7 @@ xdut  in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11
 rset  rset 0    4.42k
 * filter capacitors on the board
 xfbp  vbp  vdd  board_filter cap={cbp}
-xfbpc vbpc vdd  board_filter cap={cbpc}
+xfbpc vbpc vdd 0 board_split cap={cbpc} capg={cbpcg}
 rlvl  lvl  0    1k
 vparef paref 0   {paref}
 

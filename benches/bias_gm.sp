@@ -3,7 +3,7 @@ bias_gm: input transconductance set by the bias generator alone
 * bias_gm.sp  Input device copy fed from the bias through a 1:40 load
 * -----------------------------------------------------------------------------
 .include benches/board.sp
-.param cbp=33n cbpc=33n
+.param cbp=33n cbpc=33n cbpcg=3.9n
 .option method=gear reltol=1e-4
 
 * bias and board
@@ -12,7 +12,7 @@ xbias rset vbp  vbpc vbnc vdd  0    preamp_bias
 rset  rset 0    4.42k
 * filter capacitors on the board
 xfbp  vbp  vdd  board_filter cap={cbp}
-xfbpc vbpc vdd  board_filter cap={cbpc}
+xfbpc vbpc vdd 0 board_split cap={cbpc} capg={cbpcg}
 
 * input branch copy
 * The input device is diode-connected, so it takes the load's current at the

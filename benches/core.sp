@@ -6,7 +6,7 @@ core: rise time of the core and its bias, 12 fC into a 50 pF strip
 .param vstep={q*3000/10/cdet}
 .param paref=0.46
 .include benches/board.sp
-.param cbp=33n cbpc=33n
+.param cbp=33n cbpc=33n cbpcg=3.9n
 * KLU, because in the extracted core each rppd segment's body is a node of
 * its own, held by 1e15 ohm. With the default solver the cold transient had
 * not passed 0.5 us after 10 minutes. With KLU the whole run takes 4 minutes.
@@ -19,7 +19,7 @@ xbias rset vbp  vbpc vbnc vdd  0    preamp_bias
 rset  rset 0    4.42k
 * filter capacitors on the board
 xfbp  vbp  vdd  board_filter cap={cbp}
-xfbpc vbpc vdd  board_filter cap={cbpc}
+xfbpc vbpc vdd 0 board_split cap={cbpc} capg={cbpcg}
 rlvl  lvl  0    1k
 vparef paref 0   {paref}
 xcl   out  0    cap_cmim w=14.1u l=14.1u

@@ -1,15 +1,26 @@
-fanout: one core and 128 cores on one bias each, operating point, reset held
+fanout: one core and 128 cores on one bias each, settled after power-up, reset held
 * -----------------------------------------------------------------------------
 * fanout.sp  Branch current of 128 cores on one bias against one core alone
 * -----------------------------------------------------------------------------
+* The currents are read at the end of a 1.5 ms power-up with reset held. An
+* operating point of three or more cores failed at cold: ngspice reported
+* singular internal nodes of the models, gmin and source stepping failed, and
+* its transient fallback ran only 10 us, far short of the board capacitors'
+* charge, and left every core at 4 nA.
 .param paref=0.46
+.param ramp=1u
 .include benches/board.sp
-.param cbp=33n cbpc=33n
-.option method=gear reltol=1e-4 klu
+.param cbp=33n cbpc=33n cbpcg=3.9n
+.option method=gear reltol=1e-4
+
+* as in the start-up testbench: while the board capacitors hold vbp at the
+* supply n1 has no conducting path, and a 1 Tohm shunt on every node gives it
+* one; the reference turns on regeneratively partway up the ramp
+.option rshunt=1e12
+.option trtol=1
 
 * one core on its own 50 pF strip and divider, reset held
-* The 0 V source meters the core's supply current, which the operating point
-* alone carries.
+* The 0 V source meters the core's supply current.
 .subckt strip_core vbp vbpc vbnc lvl paref vdd vss
 vm    vdd  vddc 0
 xcore in   out  rstb lvl  paref vbp  vbpc vbnc vddc vss  preamp_core
@@ -41,7 +52,7 @@ xb4   vbp  vbpc vbnc lvl  paref vdd  vss  group16
 .ends group64
 
 * supplies, one meter for each bias
-vdd   vdd  0    {vdd}
+vdd   vdd  0    pwl(0 0 {ramp} {vdd})
 vbs1  vdd  vb1  0
 vbs2  vdd  vb2  0
 rlvl  lvl  0    1k
@@ -51,7 +62,7 @@ vparef paref 0   {paref}
 xbias1 rset1 vbp1 vbpc1 vbnc1 vb1 0 preamp_bias
 rset1 rset1 0   4.42k
 xfbp1 vbp1 vdd  board_filter cap={cbp}
-xfbpc1 vbpc1 vdd board_filter cap={cbpc}
+xfbpc1 vbpc1 vdd 0 board_split cap={cbpc} capg={cbpcg}
 xone  vbp1 vbpc1 vbnc1 lvl paref vdd 0 strip_core
 
 * 128 cores on one bias
@@ -60,26 +71,41 @@ xone  vbp1 vbpc1 vbnc1 lvl paref vdd 0 strip_core
 xbias2 rset2 vbp2 vbpc2 vbnc2 vb2 0 preamp_bias
 rset2 rset2 0   4.42k
 xfbp2 vbp2 vdd  board_filter cap={cbp}
-xfbpc2 vbpc2 vdd board_filter cap={cbpc}
+xfbpc2 vbpc2 vdd 0 board_split cap={cbpc} capg={cbpcg}
 vml   vbp2 vbpl 0
 xa1   vbpl vbpc2 vbnc2 lvl paref vdd 0 group64
 xa2   vbpl vbpc2 vbnc2 lvl paref vdd 0 group64
 
 .control
-op
-let ione = v.xone.vm#branch
+save v.xone.vm#branch vbs1#branch vbs2#branch vml#branch vbp1 vbp2 xbias1.vbpr xbias2.vbpr
+foreach a 1 2
+  foreach b 1 2 3 4
+    foreach c 1 2 3 4
+      foreach d 1 2 3 4
+        save v.xa{$a}.xb{$b}.xc{$c}.xd{$d}.vm#branch
+      end
+    end
+  end
+end
+tran 1u 1.5m 0 10u
+
+* every figure is the average of the last 100 us
+meas tran ione avg v.xone.vm#branch from=1.4m to=1.5m
+* settling: the single core's change over the last 100 us
+meas tran iearly avg v.xone.vm#branch from=1.3m to=1.4m
+let settle_pct = (ione - iearly)/ione*100
 let ilo = ione*10
 let ihi = 0
 foreach a 1 2
   foreach b 1 2 3 4
     foreach c 1 2 3 4
       foreach d 1 2 3 4
-        let i = v.xa{$a}.xb{$b}.xc{$c}.xd{$d}.vm#branch
-        if i < ilo
-          let ilo = i
+        meas tran icore avg v.xa{$a}.xb{$b}.xc{$c}.xd{$d}.vm#branch from=1.4m to=1.5m
+        if icore < ilo
+          let ilo = icore
         end
-        if i > ihi
-          let ihi = i
+        if icore > ihi
+          let ihi = icore
         end
       end
     end
@@ -93,18 +119,26 @@ if abs(dhi) > abs(dlo)
 else
   let fanout_pct = dlo
 end
+meas tran bias1 avg vbs1#branch from=1.4m to=1.5m
+meas tran bias2 avg vbs2#branch from=1.4m to=1.5m
+meas tran line avg vml#branch from=1.4m to=1.5m
+let vdiff1 = v(vbp1) - v(xbias1.vbpr)
+let vdiff2 = v(vbp2) - v(xbias2.vbpr)
+meas tran vd1 avg vdiff1 from=1.4m to=1.5m
+meas tran vd2 avg vdiff2 from=1.4m to=1.5m
 let one_core_ua = ione*1e6
 let low_core_ua = ilo*1e6
 let high_core_ua = ihi*1e6
-let bias_one_ua = i(vbs1)*1e6
-let bias_many_ua = i(vbs2)*1e6
-let line_na = -i(vml)*1e9
-let vbp_vbpr_one_mv = (v(vbp1) - v(xbias1.vbpr))*1e3
-let vbp_vbpr_many_mv = (v(vbp2) - v(xbias2.vbpr))*1e3
+let bias_one_ua = bias1*1e6
+let bias_many_ua = bias2*1e6
+let line_na = -line*1e9
+let vbp_vbpr_one_mv = vd1*1e3
+let vbp_vbpr_many_mv = vd2*1e3
 echo "one_core_ua = $&one_core_ua"
 echo "low_core_ua = $&low_core_ua"
 echo "high_core_ua = $&high_core_ua"
 echo "fanout_pct = $&fanout_pct"
+echo "settle_pct = $&settle_pct"
 echo "bias_one_ua = $&bias_one_ua"
 echo "bias_many_ua = $&bias_many_ua"
 echo "line_na = $&line_na"

@@ -9,7 +9,7 @@ linearity: charge gain from 2 to 40 fC into a 50 pF strip
 .param paref=0.46
 .include cells/preamp.sp
 .include benches/board.sp
-.param cbp=33n cbpc=33n
+.param cbp=33n cbpc=33n cbpcg=3.9n
 .option method=gear reltol=1e-4
 
 * channel and board
@@ -18,7 +18,7 @@ xdut  in   out  rstb bw0  bw1  lvl  paref rset vbp  vbpc vdd  0    preamp
 rset  rset 0    4.42k
 * filter capacitors on the board
 xfbp  vbp  vdd  board_filter cap={cbp}
-xfbpc vbpc vdd  board_filter cap={cbpc}
+xfbpc vbpc vdd 0 board_split cap={cbpc} capg={cbpcg}
 rlvl  lvl  0    1k
 vparef paref 0   {paref}
 xcl   out  0    cap_cmim w=14.1u l=14.1u

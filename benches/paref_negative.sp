@@ -13,7 +13,7 @@ negative_range: largest negative charge within 3 % of the -12 fC gain, lvl mode
 .param v13={q13*300/cdet} v14={q14*300/cdet} v15={q15*300/cdet} v16={q16*300/cdet}
 .include cells/preamp.sp
 .include benches/board.sp
-.param cbp=33n cbpc=33n
+.param cbp=33n cbpc=33n cbpcg=3.9n
 .option method=gear reltol=1e-4
 
 * channel and board
@@ -22,7 +22,7 @@ xdut   in    out   rstb bw0  bw1  lvl  paref rset vbp  vbpc vdd  0    preamp
 rset   rset  0     4.42k
 * filter capacitors on the board
 xfbp  vbp  vdd  board_filter cap={cbp}
-xfbpc vbpc vdd  board_filter cap={cbpc}
+xfbpc vbpc vdd 0 board_split cap={cbpc} capg={cbpcg}
 xcl    out   0     cap_cmim w=14.1u l=14.1u
 * pad route
 xcin   in    0     cap_cmim w=4.2u  l=4.2u

@@ -5,7 +5,7 @@ blocks_ac: baseline, supply current and two-port admittances of the channel
 .include header.spice
 .include cells.spice
 .include board.sp
-.param cbp=33n cbpc=33n
+.param cbp=33n cbpc=33n cbpcg=3.9n
 .param paref=0.46
 
 * channel, no load on Out
@@ -13,7 +13,7 @@ vdd   vdd  0    {vdd}
 xdut  in   out  rstb bw0  bw1  lvl  paref rset vbp  vbpc vdd  0    preamp
 rset  rset 0    4.42k
 xfbp  vbp  vdd  board_filter cap={cbp}
-xfbpc vbpc vdd  board_filter cap={cbpc}
+xfbpc vbpc vdd 0 board_split cap={cbpc} capg={cbpcg}
 rlvl  lvl  0    1k
 vparef paref 0   {paref}
 

@@ -6,7 +6,7 @@ blocks_dc: open-loop DC transfer and reset conductance of the channel
 .include cells.spice
 .include base.spice
 .include board.sp
-.param cbp=33n cbpc=33n
+.param cbp=33n cbpc=33n cbpcg=3.9n
 .param paref=0.46
 
 vdd   vdd  0    {vdd}
@@ -17,7 +17,7 @@ vparef paref 0   {paref}
 xta   ina  outa rsta bwa0 bwa1 lvl  paref rseta vbpa vbpca vdd 0 preamp
 rseta rseta 0   4.42k
 xfbpa vbpa vdd board_filter cap={cbp}
-xfbpca vbpca vdd board_filter cap={cbpc}
+xfbpca vbpca vdd 0 board_split cap={cbpc} capg={cbpcg}
 vrsta rsta 0    {vdd}
 rbwa0 bwa0 0    1k
 rbwa1 bwa1 0    1k
@@ -30,7 +30,7 @@ vrst  rst  0    0
 xsp   inp  outp rst  bwp0 bwp1 lvl  paref rsetp vbpp vbpcp vdd 0 preamp
 rsetp rsetp 0   4.42k
 xfbpp vbpp vdd board_filter cap={cbp}
-xfbpcp vbpcp vdd board_filter cap={cbpc}
+xfbpcp vbpcp vdd 0 board_split cap={cbpc} capg={cbpcg}
 rbwp0 bwp0 0    1k
 rbwp1 bwp1 0    1k
 vinp  inp  0    {base}
@@ -38,7 +38,7 @@ voutp outp 0    {base + 5m}
 xsm   inm  outm rst  bwm0 bwm1 lvl  paref rsetm vbpm vbpcm vdd 0 preamp
 rsetm rsetm 0   4.42k
 xfbpm vbpm vdd board_filter cap={cbp}
-xfbpcm vbpcm vdd board_filter cap={cbpc}
+xfbpcm vbpcm vdd 0 board_split cap={cbpc} capg={cbpcg}
 rbwm0 bwm0 0    1k
 rbwm1 bwm1 0    1k
 vinm  inm  0    {base}
