@@ -90,11 +90,13 @@ let power_per_channel_mw = idle*v(vdd)[0]*1e3/12
 echo "power_per_channel_mw = $&power_per_channel_mw"
 
 let q_fc = abs(v(qfc)[0])
-let step_low = 1
-let step_high = 0
-let step_worst = 0
-let rise_low = 1
-let rise_high = 0
+* extremes start beyond any channel's value; the worst step starts at the
+* window's centre, so the first channel off it replaces it
+let step_low = 1e6
+let step_high = -1e6
+let step_worst = 24
+let rise_low = 1e6
+let rise_high = -1e6
 let xtalk = 0
 let supply_worst = 0
 foreach ch 0 1 2 3 4 5 6 7 8 9 10 11

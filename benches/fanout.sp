@@ -72,9 +72,12 @@ xbias2 rset2 vbp2 vbpc2 vbnc2 vb2 0 preamp_bias
 rset2 rset2 0   4.42k
 xfbp2 vbp2 vdd  board_filter cap={cbp}
 xfbpc2 vbpc2 vdd 0 board_split cap={cbpc} capg={cbpcg}
-vml   vbp2 vbpl 0
-xa1   vbpl vbpc2 vbnc2 lvl paref vdd 0 group64
-xa2   vbpl vbpc2 vbnc2 lvl paref vdd 0 group64
+vml   vbp2 vbpm 0
+* the cores reach the lines through the array's isolation resistors
+xrisp  vbpm  vbpl  vdd  rppd w=2u l=2u
+xrispc vbpc2 vbpcl vdd  rppd w=2u l=2u
+xa1   vbpl vbpcl vbnc2 lvl paref vdd 0 group64
+xa2   vbpl vbpcl vbnc2 lvl paref vdd 0 group64
 
 .control
 save v.xone.vm#branch vbs1#branch vbs2#branch vml#branch vbp1 vbp2 xbias1.vbpr xbias2.vbpr

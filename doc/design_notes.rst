@@ -1624,3 +1624,38 @@ Fix: the samples are counted at each corner, a corner with another count is
 refused, and the mismatch table gives one line for each corner. Test cases
 with samples at typ and cold, and with one cold sample missing, are in
 tests/test_datasheet.py.
+
+46. Supply step at cold with the lines on board capacitors
+==========================================================
+
+With vbp and vbpc driven from copies of the reference and filtered by 33 nF
+on the board to vdd, ``signoff run signoff/preamp.toml`` on the extracted
+channel failed supply_fc at cold: 0.264 fC against 0.2. The other corners
+gave 0.017 (typ), 0.136 (slow), 0.006 (fast) and 0.003 fC (hot).
+
+Cause: both lines now follow a supply step whole, and at the ss corners the
+channel's own response to a step with its lines held to vdd is not zero.
+Copies of the supply_step testbench's run folders were run with the vbpc
+capacitor returned to vdd (k = 1), to vss (k = 0) and split (k = 0.85).
+Out moved, 200 ns after the step, linearly in k:
+
+======  =========  =========  ==========
+Corner  k = 1      k = 0      k = 0.85
+======  =========  =========  ==========
+typ     -0.035 mV  +1.699 mV  +0.229 mV
+slow    -0.256 mV  +3.740 mV  +0.363 mV
+fast    -0.014 mV  +1.138 mV  +0.160 mV
+cold    -0.506 mV  +1.593 mV  -0.184 mV
+hot     +0.006 mV  +3.174 mV  +0.493 mV
+======  =========  =========  ==========
+
+Each corner's limit (0.2 fC at its gain) allows k between 0.86 and 0.94 at
+all five corners together. The old on-chip filter had reached a partial
+following by its MIM's bottom plate and wiring to vss.
+
+Fix: the board holds two parts on the vbpc pin behind one bond wire, 33 nF
+to vdd and 3.9 nF to vss (k = 0.89; benches/board.sp, board_split). A
+part tolerance of 10 % keeps k within 0.89 to 0.92. supply_step then gave
+0.073 (typ), 0.095 (slow), 0.048 (fast), 0.147 (cold) and 0.159 fC (hot),
+on copies of the extracted channel's run folders, and 0.0726, 0.1466 and
+0.1588 fC from ``signoff sim`` at typ, cold and hot.
