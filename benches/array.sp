@@ -79,9 +79,11 @@ xcl11 out11 0   cap_cmim w=14.1u l=14.1u
 
 .control
 save out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 vdd#branch vdd qfc dvd
-* The step is held to 5 ns, so that each rise and each event is resolved;
-* the solver takes longer steps where nothing moves.
-tran 1n 14u 0 5n
+* Every event is a corner of a source, so the solver restarts there with a
+* fine step and its error control holds it through each rise. Between events
+* it may take up to 50 ns. Against a 5 ns cap the figures moved by less than
+* 0.2 % and the run took 37 s instead of 60 s at typ.
+tran 1n 14u 0 50n
 
 * idle power with reset open, before the first charge
 let supply_current = -i(vdd)

@@ -74,8 +74,8 @@ xfbp2 vbp2 vdd  board_filter cap={cbp}
 xfbpc2 vbpc2 vdd 0 board_split cap={cbpc} capg={cbpcg}
 vml   vbp2 vbpm 0
 * the cores reach the lines through the array's isolation resistors
-xrisp  vbpm  vbpl  vdd  rppd w=2u l=2u
-xrispc vbpc2 vbpcl vdd  rppd w=2u l=2u
+xrisp  vbpm  vbpl  0    rppd w=10u l=2u
+xrispc vbpc2 vbpcl 0    rppd w=10u l=2u
 xa1   vbpl vbpcl vbnc2 lvl paref vdd 0 group64
 xa2   vbpl vbpcl vbnc2 lvl paref vdd 0 group64
 

@@ -9,7 +9,7 @@ startup: supply ramps of 1 us and 100 us with reset held, 50 pF strip
 .param cbp=33n cbpc=33n cbpcg=3.9n
 .option method=gear reltol=1e-4
 
-* While the 100 us bias filter still holds vbp at the supply, n1 has no
+* While the board capacitor still holds vbp at the supply, n1 has no
 * conducting path and the MOS models stop with a too-small timestep. A 1 Tohm
 * shunt on every node gives it one and moves no result.
 .option rshunt=1e12

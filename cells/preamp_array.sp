@@ -62,11 +62,12 @@ xbias  rset vbp  vbpc vbnc vdd  vss  preamp_bias
 
 * isolation of the tiles' load and cascode lines from their pins
 * Without it the bond wire's 2 nH in the gates of twelve loads and cascodes
-* oscillated after reset opened, vbpc 1.2 V peak to peak. About one square of
-* rppd: it damps the bond wire and, with the lines' own capacitance, is the
-* filter that a clipping channel's charge meets first (design notes, section
-* 49). Bodies on vdd, the rail that both lines follow.
-xrisp  vbp  vbpt  vdd  rppd w=2u l=2u
-xrispc vbpc vbpct vdd  rppd w=2u l=2u
+* rang after reset opened, vbpc 1.2 V peak to peak. A clipping channel's
+* charge crosses this resistor into the board capacitor, and the integral of
+* the line's excursion, which every other channel integrates, grows with it.
+* About 60 ohm holds the crosstalk near 0.4 fC and still damps the bond wire,
+* which needs more than 41 ohm on vbpc (design notes, section 49).
+xrisp  vbp  vbpt  vss  rppd w=10u l=2u
+xrispc vbpc vbpct vss  rppd w=10u l=2u
 
 .ends preamp_array

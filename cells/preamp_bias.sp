@@ -82,7 +82,7 @@ xst2  vdd    senseb vbncr  vss  sg13_lv_nmos w=1u    l=1u   ng=1
 * Every channel's load and cascode gates leak a few nA into vbp and vbpc. The
 * lines are driven from copies of the reference, so that this current never
 * returns into xp2, whose current every load copies. Their filter capacitors
-* are on the board, from the vbp and vbpc pins to vdd.
+* are on the board, on the vbp and vbpc pins.
 
 * load gate, 6 units
 * 128 channels draw about 1 uA from the line at 60 C, 1 % of the driver's

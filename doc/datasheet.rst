@@ -50,10 +50,37 @@ bw0     CMOS input  High adds 100 fF to Out
 bw1     CMOS input  High adds 200 fF to Out
 lvl     CMOS input  High selects the baseline reference mode, low keeps the baseline at Vgs
 paref   analog      Out's reset reference with lvl high, 0.46 V on the board
-rset    analog      External resistor to vss, sets every bias current
+rset    analog      Board resistor Rset to vss, sets every bias current
+vbp     analog      Load gate line from the bias, for its board capacitor to vdd
+vbpc    analog      PMOS cascode gate line from the bias, for its board capacitors
 vdd     supply      1.08 to 1.32 V
 vss     supply      Ground and substrate
 ======  ==========  =========================================================
+
+2.1 Board parts
+---------------
+
+The bias generator drives the load gate line (vbp) and the PMOS cascode gate
+line (vbpc) through line drivers that copy its reference lines outside the
+reference loop, so the gate current of the channels never reaches the
+reference. Both lines are filtered on the board. The aux cascode gate line
+(vbnc) stays on chip behind an RC filter of 4.4 Mohm and 5 pF. The board
+parts are listed below.
+
+=====  ==========  ===============  =========================================
+Part   Between     Value            Function
+=====  ==========  ===============  =========================================
+Rset   rset, vss   4.42 kohm (E96)  Sets every bias current
+Cbp    vbp, vdd    33 nF            Filters the load gate line
+Cbpc   vbpc, vdd   33 nF            Filters the cascode gate line
+Cbpcg  vbpc, vss   3.9 nF           Splits the cascode line's filter
+                                    between vdd and vss
+=====  ==========  ===============  =========================================
+
+With the split, vbpc follows 0.89 of a supply step, where a 10 mV step on vdd
+moves Out least over the corners (design notes, section 46). Every testbench
+that contains the bias simulates each capacitor behind a bond wire of 2 nH
+and 0.2 ohm, and each part has its own 0.5 nH and 50 mohm in series.
 
 3. Block diagram
 ================
@@ -76,12 +103,14 @@ The testbench around the channel is shown as well.
    |                     +----|>-----------+--------+ 100/200 fF|
   2990 ohm               |                 |        +-----------+
    +-------+--- Cdet ----+ in          out +------------+----- 300 fF
-  10 ohm   |   50 pF           ^  ^  ^                   (next stage)
-   |       |                 vbp vbpc vbnc
-  gnd     gnd                  |  |  |
-                          +----+--+--+----+
-                          |  preamp_bias  +--- rset --- Rset (board)
-                          +---------------+
+  10 ohm   |   50 pF          ^    ^    ^                (next stage)
+   |       |                  |    |    |
+  gnd     gnd        vbp o----+    |    +----o vbpc
+                     33 nF    |    |vbnc|    33 nF to vdd
+                     to vdd   |    |    |    3.9 nF to vss
+                        +-----+----+----+-----+
+                        |     preamp_bias     +--- rset --- Rset (board)
+                        +---------------------+
 
 Charge is injected as on the original test chip. A step with 100 ps edges
 drives a 2990 ohm and 10 ohm divider, and the divider's tap drives the
@@ -97,7 +126,7 @@ Condition                Range                     Note
 =======================  ========================  ==========================
 Supply vdd               1.08 to 1.32 V            1.2 V nominal
 Temperature              -20 to 60 C
-Rset                     4.22 kohm (E96) to vss    chosen from the simulated
+Rset                     4.42 kohm (E96) to vss    chosen from the simulated
                                                    gm at typical
 Detector capacitance     50 pF                     swept 10 to 200 pF
 Charge                   negative, 2 to 40 fC      linear range, swept to
@@ -284,15 +313,15 @@ and 1.5 to 2.3 ns to the rise time (design notes, section 39).
 
 The bias generator has a static start-up circuit that senses a cascoded copy
 of the reference current and is fully off once the reference runs, so the
-zero-current state is no DC solution. The bias filters on vbp and vbpc have a
-time constant of about 100 us, and they set the time until the channel is
-ready. The startup testbench ramps the supply from 0 V in 1 us and in 100 us
-with reset held, and reports the worst time from the start of the ramp until
-Out stays within 1 mV of its final level (row "Ready after a supply ramp"
-above, limit 1 ms). The testbench limits the time step to 0.2 us, because
-without that limit a step could jump over the start-up kick (design notes,
-section 16), and tightens the truncation tolerance where the reference
-turns on (design notes, section 27).
+zero-current state is no DC solution. Once the reference runs, the line
+drivers charge the board capacitors on vbp and vbpc, and that charge sets
+the time until the channel is ready. The startup testbench ramps the supply
+from 0 V in 1 us and in 100 us with reset held, and reports the worst time
+from the start of the ramp until Out stays within 1 mV of its final level
+(row "Ready after a supply ramp" above, limit 1 ms). The testbench limits
+the time step to 0.2 us, because without that limit a step could jump over
+the start-up kick (design notes, section 16), and tightens the truncation
+tolerance where the reference turns on (design notes, section 27).
 
 11. Mismatch
 ============
@@ -326,9 +355,9 @@ The channel and its core are shown below. The pictures are made by
 .. figure:: preamp_layout.png
 
    Layout of the channel, drawn by ``layout/preamp.tcl``: the bias
-   generator across the top, nearly all of it filter MIM, the core under
-   it on the left, and the bandwidth block at the core's left edge beside
-   its Out capacitor.
+   generator over the right part of the core, and the bandwidth block left
+   of the core beside its Out capacitor. The pins of vbp and vbpc are at
+   the right edge.
 
 .. figure:: preamp_core_layout.png
 
@@ -353,8 +382,10 @@ The items below are outside what the sign-off runs show.
   without mismatch.
 * The crossings outside the locked corners were run once outside CI
   (design notes, section 17), on the sizes of that revision.
-* The supply step is a 10 mV step on vdd alone. Substrate noise and
-  coupling between channels of an array are not simulated.
+* The supply step is a 10 mV step on vdd alone. Substrate noise is not
+  simulated. Coupling between channels through the shared bias lines is
+  simulated on the twelve-channel array (signoff/array.toml), with the
+  wiring between its blocks taken from the schematic.
 * Antenna rules are not run on the layouts.
 
 14. Open items

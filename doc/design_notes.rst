@@ -1659,3 +1659,75 @@ part tolerance of 10 % keeps k within 0.89 to 0.92. supply_step then gave
 0.073 (typ), 0.095 (slow), 0.048 (fast), 0.147 (cold) and 0.159 fC (hot),
 on copies of the extracted channel's run folders, and 0.0726, 0.1466 and
 0.1588 fC from ``signoff sim`` at typ, cold and hot.
+
+48. Operating point of many cores at cold
+=========================================
+
+The fanout testbench first took an operating point of 1 and of 128 cores on
+one bias. At cold with three or more cores ngspice reported singular
+internal nodes of the transistor models, dynamic and true gmin stepping and
+source stepping failed, and its transient fallback ran for 10 us only. That
+is far short of the board capacitors' charge, and it left every core at
+4 nA, so the figure was not an operating point at all.
+
+Fix: the testbench powers the array up instead. The supply ramps from 0 V in
+1 us with reset held, the transient starts from zero on every node (uic),
+which is the true state before power-up, and the currents are read as the
+average over the last 100 us of 1.5 ms. The deck prints the single core's
+change over the 100 us before as settle_pct, so a reading taken before the
+board capacitors have charged is seen.
+
+49. Bias lines rang on the bond wire in the array
+=================================================
+
+With the twelve tiles' vbp and vbpc straight on their pins, the array
+testbench at typ did not finish within the signoff time-out. The cascode
+line rang at 1.2 V peak to peak after reset opened. Its only capacitance is
+the gates of twelve cascodes, about 6 pF, in series with the bond wire and
+the board part (2.5 nH together) and the board capacitor.
+
+Fix, part one: each line reaches the tiles through a resistor on chip
+(xrisp and xrispc in cells/preamp_array.sp). The loop is damped to a
+quality factor of 0.5 or less when the resistor exceeds 2 sqrt(L/C), or
+41 ohm for vbpc.
+
+The same resistor sets the crosstalk. A clipping channel pushes charge into
+the shared lines, and the charge leaves through the resistor into the board
+capacitor. Every other channel integrates its line's excursion, whose
+integral is the charge times the resistance, whatever the line's own
+capacitance. Adding 20 pF to a line on chip therefore did not help (260 fC
+into channel 5 at typ, one square of rppd, about 260 ohm):
+
+==========================  ===============
+Variant                     Crosstalk (fC)
+==========================  ===============
+as built                    1.219
+20 pF more on vbpct         1.25
+20 pF more on vbpt          1.11
+20 pF more on vbnc          1.18
+ideal 100 ohm on both       0.559
+ideal 50 ohm on both        0.319
+==========================  ===============
+
+Fix, part two: rppd of 10 um by 2 um on each line, 58.9 ohm at typ (53.7
+at bcs and 64.1 ohm at wcs resistors, from an operating point of the kit's
+model). The array testbench then gave a crosstalk of 0.365 fC at typ and
+0.496 fC at hot, and the vbpc line settles without ringing. These figures
+come from copies of the array testbench's run folder at typ and from
+``signoff sim signoff/array.toml array --corner hot``, on the extracted
+leaf blocks with the wiring of the schematic. The array transient at hot
+took 63 s with a 5 ns step cap (37 s at typ with the step cap of 50 ns that
+the testbench now uses).
+
+50. Two faults in the array testbenches
+=======================================
+
+The array testbench printed a worst step of 0 mV. Its extremes started at
+zero, so no channel's step replaced the worst one. The extremes now start
+beyond any channel's value, and the worst step starts at the window's
+centre.
+
+The array start-up testbench read each channel's settling time with a meas
+named settled_{$ch}, whose name did not expand in that loop, so the ready
+time was not the channel's own. The time is now taken straight from the
+waveform as the last sample more than 1 mV from the final level.

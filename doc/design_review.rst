@@ -413,3 +413,190 @@ included.
      - minor
      - The row is a slope between two references 50 mV apart.
      - paref_tracking (0.7 to 0.95 V/V)
+
+7. Review of the second release
+===============================
+
+The second release signed off with every block drawn and the channel
+extracted (SIGNOFF PASS on the bias, bandwidth, channel, core and preamp
+configurations). Its cells, testbenches, documents and CI waveforms were
+read, and single testbenches were run on the extracted channel at the locked
+corners and at crossings, on the blocks' schematics where a case needs
+several cores on one bias. Every row held at each crossing tried. The
+findings on the array that the specification announces and on the time of
+CI are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Twelve cores on one bias with reset held (operating point on the
+       schematic) drew 432 uA each at hot against 745 uA for a core alone,
+       and 513 against 701 uA at typ, with vbp 106 mV higher at hot. The
+       load and cascode gates of every channel leak 2 to 3 nA into the bias
+       lines, and that current reached the reference through filter
+       resistors of 2.67, 8.8 and 4.4 Mohm.
+     - serious
+     - vbp, vbpc and vbnc are driven by copies of the reference outside its
+       loop, so the tiles' gate current never returns into the reference
+       diode xp2. vbp and vbpc carry no filter on chip. Each leaves at a
+       board pin, vbp with 33 nF to vdd and vbpc with 33 nF to vdd and
+       3.9 nF to vss (design notes, section 46). vbnc keeps its 4.4 Mohm and
+       5 pF behind its own driver. Every testbench models each board part
+       with its bond wire (2 nH, 0.2 ohm) and the part's own series
+       inductance and resistance (0.5 nH, 50 mohm). The cost in area, ENC,
+       supply step, start-up and headroom is recorded in the design notes.
+     - own row fanout (128 cores against one on one bias, within ±2 %) at
+       every corner. The single channel's enc, supply_fc and startup rows
+       run at every corner with the board parts in their testbenches.
+   * - D2
+     - With two cores on one bias and 260 fC into one of them, the idle
+       core's Out stepped by -12.2 mV at typ (-5.9 fC) and -17.5 mV at hot
+       (-8.0 fC) and stayed there until reset. The shift grows faster than
+       the charge, because the hit channel clips. Its PMOS cascode leaves
+       saturation, vbp moves by 0.5 to 0.7 mV, and the idle channel's loop
+       turns the change of its load current into a step on Out, scaled by
+       Ct/Cf.
+     - serious
+     - The tiles' vbp and vbpc lines reach their pins through the isolation
+       resistors xrisp and xrispc, which with the board parts filter the
+       kick of a clipping channel. The resistors also damp the bond wire,
+       without which vbpc rang at 1.2 V peak to peak after reset opened.
+       Their value is still being chosen against the crosstalk row.
+     - own row crosstalk (260 fC into channel 5, at most 1 fC on every
+       other channel until the next reset) at typ, fast, hot and cold
+   * - D3
+     - CI on a clean clone with an empty HOME took 2031 s, of which the
+       channel's rows took 1241 s and the planted faults 585 s. That is over
+       the 30-minute aim before any array testbench is added.
+     - minor
+     - No testbench of the channel has been resized. The array's
+       testbenches are written as described under G5 in section 8.
+     - open: listed in signoff/pending
+
+Findings D4 to D6 come with the next release and are not in this table yet,
+because the part they guard is not built, and signoff/pending lists them as
+open items.
+
+8. Review of the third-release plan
+===================================
+
+Section 10 of the architecture (one bias for many channels, crosstalk
+through the shared lines, the twelve-channel array and its tile at a pitch)
+was read against the specification and the built channel, from the cells,
+the design notes and the timing of the last run folders. No simulation was
+run for it. The bias and the array's testbenches were then built as given in
+the table. The array's rows run in CI from signoff/array.toml, on the
+extracted leaf blocks with the wiring taken from the array's schematic. The
+array itself is not drawn, so the tile at a pitch, the drawn twelve-channel
+array and the rail drop along it stay open.
+
+The findings, the fix as built and what covers each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A pin capacitor alone cannot hold 128 tiles. Their gate current (2 to
+       3 nA a tile at typ, about 3.6 nA at hot) returns into vbpr and is
+       taken from xp2, whose current every load copies. 127 added tiles take
+       2.0 to 2.6 % of it, and the beta multiplier's loop adds about 1/ln 8
+       of that, so every branch falls by about 2.9 % at typ and 3.8 % at hot
+       whatever the filter resistor.
+     - serious
+     - vbp is set by a PMOS diode of six units, fed by a cascoded NMOS
+       mirror that carries six times the reference current, so the tiles'
+       gate current is drawn from the driver and never from xp2. 128 tiles
+       take about 1 uA from vbp at 60 C, 1 % of the driver's current. vbpc
+       and vbnc have drivers of their own, copied from their reference
+       branches.
+     - fanout at every corner. Its testbench also prints the lines' gate
+       current, each bias's supply current and vbp - vbpr for one core and
+       for 128.
+   * - G2
+     - A thick-oxide load does not fit at 1.08 V. At slow xm3's Vsg (0.64 V)
+       and xm4's Vdsat (0.37 V) already take 1.01 V, and the kit's hv PMOS
+       has a threshold 0.2 to 0.3 V higher and about 1.9 times the Vdsat, so
+       an hv xm3 or xmia leaves saturation. vbpc still had its 8.8 Mohm, and
+       the gate current of 15 to 30 tiles on xm3 would use up xm4's 54 mV.
+     - serious
+     - No thick-oxide device is used, and the loads keep their thin-oxide
+       gates. vbpc has its own driver, a copy of xpb and xnb whose sink
+       holds the line within tens of uV of vbpcr, and is filtered on the
+       board like vbp. The trade is recorded in the design notes.
+     - fanout at every corner, slow and cold included
+   * - G3
+     - With the filter on chip, each tile hangs 5 to 6.5 pF of gate on vbp,
+       and twelve tiles take the line from about 44 pF to 105 to 117 pF.
+       The ready time, about five time constants (579 us at typ and 714 us
+       at cold on the channel), would pass 1.3 ms at typ and 1.6 ms at
+       cold, and no array row looked at start-up.
+     - serious
+     - The drivers charge the 33 nF board parts, which are hundreds of times
+       the twelve tiles' gate capacitance, so the settling is set by the
+       board and the drivers and not by the number of tiles. The array has
+       a start-up row of its own.
+     - own row array_startup (1 us and 100 us ramps, three mismatch samples
+       at typ and cold, every channel ready within 1 ms). The single
+       channel's startup row at every corner.
+   * - G4
+     - The two-core figures put about 30 fC onto vbp in one hit. Shared by
+       twelve tiles' gate capacitance (about 110 pF) it still gives 2.7 fC
+       at typ and 3.6 fC at hot, while the 1 fC limit allows about 80 uV on
+       vbp. A pin capacitor behind a few kohm takes the charge only after
+       0.3 to 0.5 us.
+     - serious
+     - The isolation resistors xrisp and xrispc stand between the pins and
+       the tiles on vbp and on vbpc, and their value is chosen from the
+       crosstalk row. The array testbench gives every victim its own strip
+       and divider and takes its largest excursion from the hit to the next
+       reset.
+     - crosstalk at typ, fast, hot and cold
+   * - G5
+     - The extracted channel's transients take 31 to 75 s. Twelve tiles and
+       a bias (about 985 MOS and 12 400 capacitors) take 5 to 12 minutes a
+       transient, and at least 15 such runs need 78 to 188 CPU-minutes,
+       where about 51 are left on 8 cores.
+     - serious
+     - The array testbench is one deck per corner, which gives 12 fC to
+       every channel, then 260 fC to channel 5, then the 10 mV step on vdd,
+       with the time step held to 5 ns. gain_spread runs a 2.2 us deck for
+       each seed.
+     - open: listed in signoff/pending
+   * - G6
+     - The extraction holds capacitance only, so no row sees vdd fall along
+       the array. Twelve tiles fed from one end over a 20 um TopMetal2 rail
+       lose about 2.2 mV, about 1 % of the load current.
+     - minor
+     - None yet, because the array is not drawn. The rails will be sized
+       from their sheet resistance so that no tile's current moves by more
+       than 0.5 %.
+     - open: listed in signoff/pending
+   * - G7
+     - A copy of the channel's vbp filter in every tile needs about
+       25 000 um2 of MIM, close to the area of three tiles.
+     - minor
+     - Accepted as a trade. No tile carries a filter, and vbp and vbpc are
+       filtered once on the board at the cost of two pins and three board
+       parts, as recorded in the design notes.
+     - open: listed in signoff/pending (the drawn tile)
+   * - G8
+     - The plan ran the array's transients at typ, hot and cold only, while
+       fast is the top of the gain window and the least damped corner.
+     - minor
+     - array_function, crosstalk and array_supply_fc run at typ, fast, hot
+       and cold. gain_spread, rise_spread and array_startup stay at typ and
+       cold, and power_per_channel at typ.
+     - array_function, crosstalk and array_supply_fc at those four corners

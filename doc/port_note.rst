@@ -57,7 +57,12 @@ and the rise time from the tran testbench of the channel's sign-off run
        paref at 0.46 V
    * - Bias resistor
      - PASET, 1.8 kohm
-     - Rset, 4.22 kohm
+     - Rset, 4.42 kohm
+   * - Filter capacitors of the bias lines
+     - on chip, CB2 of 100 pF on the load's gate line (test-chip net
+       list)
+     - on the board, 33 nF to vdd on vbp, 33 nF to vdd and 3.9 nF to vss
+       on vbpc, and on chip 5 pF behind 4.4 Mohm on vbnc
    * - Range, gain within 1 % of its 12 fC value
      - about 260 fC
      - 72.7 fC, negative charge only
@@ -158,7 +163,9 @@ The original bias circuit ("OP BIAS") and preamp_bias are both beta
 multipliers with a cascoded PMOS mirror, start-up and filtered gate lines.
 The original's mirror and pair devices are 1 to 2 um long. In preamp_bias the
 NMOS pair are scaled copies of the input device in weak inversion, which
-makes the input gm depend on Rset and on device ratios alone. The devices
+makes the input gm depend on Rset and on device ratios alone. Its reference
+lines (vbpr, vbpcr and vbncr) stay inside the beta multiplier, and line
+drivers copy them onto the channel's lines (vbp, vbpc and vbnc). The devices
 and their counterparts are listed below.
 
 .. list-table::
@@ -186,20 +193,23 @@ and their counterparts are listed below.
      - cascoded PMOS mirror, diode side makes the load's gate line
      - xp1, xpc1, xp2 and xpc2
      - The units match xm4 and xm3 at 1:40, so they see the load's
-       source-drain voltage (design notes, section 8).
+       source-drain voltage (design notes, section 8). The diode side
+       makes vbpr, which the vbp driver copies.
    * - PASET resistor, 1.8 kohm
      - sets every current (off chip)
-     - Rset, 4.22 kohm (off chip)
+     - Rset, 4.42 kohm (off chip)
      - Chosen from the simulated input gm at typical.
    * - MB3B, fed by MB5B
      - NMOS cascode gate line
-     - xn5, fed by xp5
-     - Also biases the reference cascodes xn3 and xn4.
+     - xn5, fed by xp5 (vbncr)
+     - Also biases the reference cascodes xn3 and xn4. The channel's line
+       vbnc comes from the copy xn5d and xp5d.
    * - MB4B, fed by MB2B
      - PMOS cascode gate line
-     - xpb and xnb
-     - A wide sink in triode pulls vbpc to 10 to 31 mV, so xm4 keeps its
-       saturation margin at 1.08 V.
+     - xpb and xnb (vbpcr)
+     - A wide sink in triode pulls vbpcr to 10 to 31 mV, so xm4 keeps its
+       saturation margin at 1.08 V. The copy xpbd and xnbd holds vbpc
+       within tens of uV of vbpcr.
    * - MB2D, MB2C, MB2E and CB5
      - gate line of M2, with its 100 pF
      - none
@@ -219,12 +229,27 @@ and their counterparts are listed below.
      - Senses a cascoded copy of the reference current and kicks nd and
        vbncr. Two earlier start-up circuits deadlocked (design notes,
        section 9).
+   * - none
+     - line drivers
+     - xpm, xpmc, xnm, xnmc, xnd, xndc, xpd and xpdc (vbp), xpbd and xnbd
+       (vbpc), xp5d and xn5d (vbnc)
+     - New. The gate current of many channels on one bias flows into the
+       drivers, and never into xp2, whose current every load copies. The
+       vbp driver is a PMOS diode of six units fed by a cascoded 1:6 NMOS
+       mirror from xpm.
    * - CB2, 100 pF
      - capacitor on the load's gate line
-     - xrf1 with xcf1a to xcf1f (vbp), xrf2 with xcf2a and xcf2b (vbpc),
-       xrf3 with xcf3 (vbnc)
-     - RC low-pass filters with poles below 2 kHz. A capacitor alone left
-       the mirrored reference noise in band (design notes, section 6).
+     - board parts on the vbp and vbpc pins (33 nF to vdd on vbp, 33 nF to
+       vdd and 3.9 nF to vss on vbpc), xrf3 with xcf3 (vbnc, 4.4 Mohm and
+       5 pF)
+     - The vbp and vbpc filters are on the board. On chip, their resistors
+       carried the channels' gate current into the reference (design
+       review, section 7), and a copy in every channel of an array would
+       need about 25 000 um2 of MIM (design review, section 8). The split
+       on vbpc makes the line follow 0.89 of a supply step (design notes,
+       section 46). vbnc keeps an RC filter on chip, because unfiltered it
+       adds about 210 e through the boosted cascode (design notes,
+       section 6).
 
 4. Stages not carried over
 ==========================

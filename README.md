@@ -40,22 +40,40 @@ The channel is four leaf blocks, each a hand-written SPICE subcircuit in
    |                     +----|>-----------+--------+ 100/200 fF|
   2990 ohm               |                 |        +-----------+
    +-------+--- Cdet ----+ in          out +------------+----- 300 fF
-  10 ohm   |   50 pF           ^  ^  ^                   (next stage)
-   |       |                 vbp vbpc vbnc
-  gnd     gnd                  |  |  |
-                          +----+--+--+----+
-                          |  preamp_bias  +--- rset --- Rset (board)
-                          +---------------+
+  10 ohm   |   50 pF          ^    ^    ^                (next stage)
+   |       |                  |    |    |
+  gnd     gnd        vbp o----+    |    +----o vbpc
+                     33 nF    |    |vbnc|    33 nF to vdd
+                     to vdd   |    |    |    3.9 nF to vss
+                        +-----+----+----+-----+
+                        |     preamp_bias     +--- rset --- Rset (board)
+                        +---------------------+
 ```
+
+The bias generator drives the load gate line (vbp), the PMOS cascode gate
+line (vbpc) and the aux cascode gate line (vbnc) through line drivers that
+copy its reference lines (vbpr, vbpcr and vbncr) outside the reference loop,
+so the gate current of the channels never returns into the reference. vbp and
+vbpc leave the channel at pins and are filtered on the board, vbp by 33 nF to
+vdd and vbpc by 33 nF to vdd and 3.9 nF to vss. With that split vbpc follows
+0.89 of a supply step, where a 10 mV step on vdd moves Out least over the
+corners (design notes, section 46). vbnc keeps an on-chip RC filter of
+4.4 Mohm and 5 pF (xrf3 and xcf3). Every testbench that contains the bias
+models each board capacitor behind a bond wire of 2 nH and 0.2 ohm, with the
+part's own 0.5 nH and 50 mohm (`benches/board.sp`).
+
+The subcircuits are listed below with their ports in order. preamp_array is
+the test chip's twelve-channel array, built from the same blocks.
 
 | Subcircuit    | Ports                                   | Contents |
 |---------------|-----------------------------------------|----------|
 | preamp_amp    | in out vbp vbpc vbnc vdd vss            | input NMOS, boosted NMOS cascode, PMOS cascode and load, A0 resistor, Out capacitor |
 | preamp_fb     | in out rstb lvl paref vdd vss           | 400 fF feedback MIM, transmission-gate reset, phase inverters, baseline reference switches and their phase generator |
 | preamp_bw     | out bw0 bw1 vdd vss                     | 100 fF and 200 fF MIMs switched to ground |
-| preamp_bias   | rset vbp vbpc vbnc vdd vss              | constant-gm beta multiplier, start-up, cascode references, bias filters |
+| preamp_bias   | rset vbp vbpc vbnc vdd vss              | constant-gm beta multiplier, start-up, cascode references, line drivers, vbnc filter |
 | preamp_core   | in out rstb lvl paref vbp vbpc vbnc vdd vss | preamp_amp and preamp_fb |
-| preamp        | in out rstb bw0 bw1 lvl paref rset vdd vss | the channel: preamp_core, preamp_bw and preamp_bias |
+| preamp        | in out rstb bw0 bw1 lvl paref rset vbp vbpc vdd vss | the channel: preamp_core, preamp_bw and preamp_bias |
+| preamp_array  | in0 to in11, out0 to out11, rstb bw0 bw1 lvl paref rset vbp vbpc vdd vss | twelve preamp_core and preamp_bw on one preamp_bias, with isolation resistors from the vbp and vbpc pins to the tiles |
 
 ## 2. Results
 
@@ -198,22 +216,25 @@ notes, section 19) at about a tenth of the run time, and signoff checks that
 it matches the schematic.
 
 The bias generator (preamp_bias) is drawn by `layout/preamp_bias.tcl` and
-signed off alone by `signoff/bias.toml`. It is 331.9 um by 143.0 um, nearly
-all of it filter MIM. xcf2a and xcf2b stand on the left, xcf3 in the middle
-under the transistors, and the six xcf1 units in two rows on the right. Each
-filter resistor lies under its own capacitors. xrf1 and xrf2 are drawn in
-n-wells tied to the vdd bottom plates above them, so their bodies are vdd as
-in the schematic, and xrf3 lies over the substrate under the vss plate of
-xcf3. The top plates are the filtered lines. The ports are placed as the
-table below gives, for the assembly of the channel.
+signed off alone by `signoff/bias.toml`. It is 71.65 um by 135.82 um. xcf3,
+the 58 um MIM of the vbnc filter, stands on the vss rail at the bottom, and
+xrf3 (40 rhigh segments) lies under it over the substrate. The bottom plate
+of xcf3 is tied to vss, and its top plate is vbnc. The transistors stand
+above xcf3 under the vdd rail. From the bottom up they are the row of the
+reference pair with the NMOS mirror of the vbp driver beside it, the row of
+their cascodes, the start-up and cascode-bias NMOS, a band of Metal3 bus
+lines (one line a net) and the PMOS units and cascodes in one n-well. Lines
+to the rows run in Metal4 channels at the left edge and right of the NMOS
+mirror. The ports are placed as the table below gives, for the assembly of
+the channel.
 
 | Port | Layer | Place |
 |---|---|---|
-| vbpc | Metal4 | bottom edge, x = 20.73 um, 0.6 um wide |
-| vbnc | Metal4 | bottom edge, x = 110.42 um, 0.6 um wide |
-| vbp | Metal4 | bottom edge, x = 183.67 um, 0.6 um wide |
-| rset | Metal4 | top edge, x = 69.2 um, 0.6 um wide |
-| vdd | Metal3 | rail along the top edge, y = 141.0 to 143.0 um |
+| vbnc | Metal4 | bottom edge, x = 43.22 um, 0.6 um wide |
+| vbp | Metal4 | bottom edge, x = 62.47 um, 0.6 um wide |
+| vbpc | Metal4 | bottom edge, x = 63.47 um, 0.6 um wide |
+| rset | Metal4 | top edge, x = 1.0 um, 0.6 um wide |
+| vdd | Metal3 | rail along the top edge, y = 133.82 to 135.82 um |
 | vss | Metal3 | rail along the bottom edge, y = 0 to 2.0 um |
 
 The input transconductance is set by ratios that cross from the bias to the
@@ -226,28 +247,36 @@ adds Via1 on the lowest fifth of its sources for rset. The 45 fingers form
 one row of dummy, 10 xn2, 1 xn1, 10 xn2, 3 xn1, 10 xn2, 1 xn1, 10 xn2 and
 dummy, symmetric about its centre, so both devices share one centroid.
 xn3 and xn4 (7 um by 0.3 um) form a row of dummy, 4, 1, 4 and dummy centred
-over it. The PMOS units xp6, xp1, xp2 and the quarter unit xp5 are fingers of
-5 um by 2 um, those of the load xm4, in one row between two dummies, with
-their gates on a joined strip at the bottom and their sources tied to the
-n-well tie as xm4's are. Their cascodes (5 um by 0.3 um, the fingers of xm3)
-stand each above its own unit between two dummies. Note that the core's
-fingers share diffusion with their neighbours along rows of 20 to 100,
-whereas each group in the bias has a diffusion of its own, 0.24 um from the
-next, so the fingers at the ends of a group are the only ones that differ in
-their surroundings.
+over it.
+
+The PMOS row holds, between two dummies, three units of xpd, then xp1, xp2
+and xpm, three more units of xpd, xp6 and the quarter units xp5 and xp5d, so
+the centroid of xpd is that of xp2. The full units are fingers of 5 um by 2
+um, those of the load xm4. The gates are joined in four strips at the bottom
+(vbp on each group of xpd, vbpr on xp1 to xpm and on xp6 to xp5d), and the
+sources are tied to the n-well tie as xm4's are. The cascodes (5 um by 0.3
+um, the fingers of xm3) stand each above its own unit between two dummies,
+joined to it straight in Metal2. The NMOS mirror of the vbp driver is drawn
+beside the xn1 row in fingers of 10 um by 2 um, xnm between the two groups
+of three xnd fingers with a dummy at each end. Its cascodes xnmc and xndc
+(10 um by 0.5 um) stand in the row above, each group over its own device.
+Note that the core's fingers share diffusion with their neighbours along
+rows of 20 to 100, whereas each group in the bias has a diffusion of its
+own, 0.24 um from the next, so the fingers at the ends of a group are the
+only ones that differ in their surroundings.
 
 The figures below come from `signoff run signoff/bias.toml` on this
 revision. The bias testbench feeds a copy of the input device, diode
-connected, from vbp and vbpc through copies of xm4 and xm3.
+connected, from vbp and vbpc through copies of xm4 and xm3, with the board
+capacitors on both lines.
 
 | Check | Result |
 |---|---|
-| Area | 47462 um2 |
+| Area | 9731.5 um2 |
 | DRC, kit deck | 0 errors |
 | LVS | match |
 | LU.b and wide-metal spacing, `layout/rules.py` | 0 and 0 violations |
-| Input device copy's gm, Rset 4.22 kohm | 16.88 mS typ, 16.23 mS hot, 17.00 mS cold (limit 14 to 19 mS) |
-| Capacitance from vbp to vss, Magic's extraction | 26.2 fF |
+| Input device copy's gm, Rset 4.42 kohm | 16.70 mS typ, 16.59 mS hot, 16.41 mS cold (limit 14 to 19 mS) |
 
 The bias is simulated from Magic's own netlist. Its reduced netlist loses
 the capacitance of the resistor bodies and fails signoff's check (design
@@ -274,14 +303,35 @@ bar across the top plates. The figures below come from
 | Ratio of bit 1 to bit 0 | 1.987 typ, 1.986 hot, 1.988 cold (limit 1.9 to 2.1) |
 
 The channel (preamp) is assembled by `layout/preamp.tcl` from the three
-blocks' GDS files, which pass through unchanged. The bias generator stands
-over the core, and the bandwidth block beside the core's Out capacitor, whose
-top plate takes the block's Out bar. vbpc, vbnc and vbp leave the core at its
-top edge and reach the bias in two Metal3 tracks under its vss rail, so no
-bias line comes near In, which ends in the lower half of the core. vdd and
-vss rise to the bias's rails in two Metal3 spines between the bandwidth block
+blocks' GDS files, which pass through unchanged. It is 165.03 um by
+221.97 um. The bias generator stands unrotated over the right part of the
+core. The bandwidth block stands left of the core with its Out bar level
+with the top plate of the core's Out capacitor, and a TopMetal1 bar joins
+the two. vbp and vbpc leave the core upward in Metal2 and vbnc in Metal4,
+all away from In, which ends in the lower half of the core. The bias's vbp
+pin is placed straight over the core's, so vbp rises into it directly,
+while vbpc and vbnc cross to their pins in Metal3 tracks under the bias's
+vss rail. vbp and vbpc also run on in Metal3 to the channel's right edge,
+where their pins take the bond wires of the board capacitors. vdd and vss
+rise to the bias's rails in two Metal3 spines between the bandwidth block
 and the core. In enters from the left in TopMetal1 under xcd, rstb, lvl and
-paref from the left edge in Metal2, and rset leaves the top of the bias.
+paref from the left edge in Metal2, bw0 and bw1 in Metal4, and rset leaves
+the top of the bias.
+
+The channel's ports are placed as the table below gives, in the channel's
+coordinates, whose origin is that of the core.
+
+| Port | Layer | Place |
+|---|---|---|
+| in | TopMetal1 | bar at y = 0.85 um, 1.7 um wide, from x = -5.0 um to Cf's plate |
+| out | TopMetal1 | bar at y = 74.12 um from the bandwidth block to the core's Out capacitor |
+| rstb, paref, lvl | Metal2 | left edge, y = 39.01, 43.01 and 57.31 um |
+| bw1, bw0 | Metal4 | left edge, y = 60.6 and 61.4 um |
+| rset | Metal4 | top edge, x = 11.93 um, 0.6 um wide |
+| vbpc | Metal3 | right edge, y = 78.51 um, 0.6 um wide |
+| vbp | Metal3 | right edge, y = 80.01 um, 0.6 um wide |
+| vdd | Metal1 | at the vdd spine, x = -37.41 um, y = 66.57 um |
+| vss | Metal1 | at the vss spine, x = -34.41 um, y = 36.71 um |
 
 ![preamp layout](doc/preamp_layout.png)
 
@@ -292,43 +342,45 @@ The figures below come from `signoff run signoff/channel.toml` and from
 
 | Check | Result |
 |---|---|
-| Area | 95583 um2 |
+| Area | 36632 um2 |
 | DRC, kit deck | 0 errors |
-| LVS | match, 100 devices and 10 ports |
-| Wiring capacitance, Magic | 2880 fF |
-| Wiring capacitance kept by `tools/reduce_extraction.py` | 1754 fF (565 fingers as 104 devices, 135 resistor bodies tied) |
+| LVS | match |
+| Wiring capacitance, Magic | 1739 fF |
+| Wiring capacitance kept by `tools/reduce_extraction.py` | 1539 fF (602 fingers as 122 devices, 45 resistor bodies tied) |
 | LU.b and wide-metal spacing, `layout/rules.py` | 0 and 0 violations |
 
 The reduction drops the capacitance of the resistor bodies to the n-well or
 substrate under them, which the kit's resistor models already hold (design
-notes, section 31). Every body of xrf1 and xrf2 joins vdd and every body of
-xrf3 and xra joins vss, each with at least 88 % of its coupling on that net.
+notes, section 31). Every body of xrf3, xra and xrd joins vss, each with at
+least 89 % of its coupling on that net.
 
 ### 3.1 Ratios across blocks
 
 The input device's transconductance rests on the bias generator's replicas
-of it (xn1 and xn2), and the load current on the 1:40 mirror from the bias
-unit (xp1, xp2) to xm4. The bias draws its replicas as the core draws the
-devices that they copy (fingers of 10 um by 0.13 um and of 5 um by 2 um, the
-same contacts and straps, dummies at the group ends). The assembly places
-the bias unrotated, so every finger of both ratios has its gate vertical and
-its current along x, as the table below gives for the drawn channel. The
-centroids are those of the gate areas in the channel's GDS. xmia, the aux
-stage's current source, is drawn at 4 um and is no copy of the unit; its
-current sets only the aux stage's bias.
+of it (xn1 and xn2). The load current rests on the 6:40 mirror from the
+vbp driver xpd to xm4, and xpd carries six unit currents, copied from xp2
+through xpm and the 1:6 NMOS mirror xnm to xnd. The bias draws its replicas
+as the core draws the devices that they copy (fingers of 10 um by 0.13 um
+and of 5 um by 2 um, the same contacts and straps, dummies at the group
+ends). The assembly places the bias unrotated, so every finger of both
+ratios has its gate vertical and its current along x, as the table below
+gives for the drawn channel. The centroids are those of the gate areas in
+the channel's GDS. xmia, the aux stage's current source, is drawn at 4 um
+and is no copy of the unit, because its current sets only the aux stage's
+bias.
 
 | Ratio | Core side | Bias side | Distance between centroids |
 |---|---|---|---|
-| Input device to replicas | xm1, 200 fingers and 4 dummies in two rows, centroid (51.4, 12.3) um | xn1 and xn2, 45 fingers in one common-centroid row, centroid (90.8, 158.9) um | 152 um |
-| Load to mirror unit | xm4, 40 fingers in two rows, centroid (48.7, 69.4) um | xp6, xp1, xp2 and two dummies, centroid (84.2, 199.6) um | 135 um |
+| Input device to replicas | xm1, 200 fingers and 4 dummies in two rows, centroid (51.4, 12.3) um | xn1 and xn2, 45 fingers in one common-centroid row, centroid (31.7, 159.0) um | 148 um |
+| Load to vbp driver | xm4, 40 fingers in two rows, centroid (48.7, 69.4) um | xpd, 6 fingers, three on each side of xp1, xp2 and xpm, centroid (33.4, 206.6) um | 138 um |
 
 The surroundings differ in one point. The core's fingers share diffusion
 with their neighbours along rows of 20 to 100, while each group in the bias
 has a diffusion of its own, so the bias's end fingers see a different
-diffusion edge. A process gradient also acts over the 135 to 152 um between the two
-ends of each ratio. The kit's mismatch model is random only, so neither
-effect is simulated. The bias testbench and the channel's rows check both
-ratios as drawn and extracted.
+diffusion edge. A process gradient also acts over the 138 to 148 um between
+the two ends of each ratio. The kit's mismatch model is random only, so
+neither effect is simulated. The bias testbench and the channel's rows check
+both ratios as drawn and extracted.
 
 ## 4. Model
 
@@ -374,6 +426,6 @@ is listed in `signoff/pending`. `.ci/run` installs the Python packages
 (pytest, numpy, matplotlib, klayout) and runs `make test` on a clean clone.
 That took 1415 s (23.6 minutes) on the 8-core design machine, with 359 tests.
 
-Every testbench uses a board resistor Rset of 4.22 kohm (E96) from rset to
+Every testbench uses a board resistor Rset of 4.42 kohm (E96) from rset to
 ground. It was chosen from the simulated input transconductance at typical,
 and every bias current scales with its inverse.
