@@ -29,10 +29,24 @@ margins:
 	signoff sim $(CONFIG) openloop --corner $(CORNER) --at probe=1 --schematic
 
 # ---- checks -----------------------------------------------------------------
+# The channel's configuration runs on five cores while the unit tests and
+# the other configurations run in turn on three, because each alone leaves
+# cores idle in its longest runs. The logs are printed once both lanes end.
+LONG  := signoff/preamp.toml
+LANE  := $(filter-out %.limits.toml $(LONG),$(CONFIGS))
+
 test: extract
-	$(PYTHON) -m pytest -q tests
-	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
-	    signoff run $$config || status=1; \
+	@mkdir -p build/logs; rm -f build/logs/*; \
+	( signoff run $(LONG) -j 5 > build/logs/$(notdir $(LONG)).log 2>&1; \
+	  echo $$? > build/logs/$(notdir $(LONG)).rc ) & \
+	$(PYTHON) -m pytest -q tests > build/logs/pytest.log 2>&1; echo $$? > build/logs/pytest.rc; \
+	for config in $(LANE); do \
+	    signoff run $$config -j 3 > build/logs/$$(basename $$config).log 2>&1; \
+	    echo $$? > build/logs/$$(basename $$config).rc; \
+	done; wait; \
+	status=0; for name in pytest $(notdir $(LANE) $(LONG)); do \
+	    cat build/logs/$$name.log; \
+	    [ "$$(cat build/logs/$$name.rc 2>/dev/null)" = 0 ] || status=1; \
 	done; exit $$status
 
 signoff: extract

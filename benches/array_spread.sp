@@ -10,6 +10,11 @@ array_spread: 12 fC into every channel of the array, each channel with its own m
 .param cbp=33n cbpc=33n cbpcg=3.9n
 .option method=gear reltol=1e-4 klu
 
+* At cold the operating point found a singular matrix at a core's feedback
+* node, and the transient fallback left the array unbiased. A 1 Tohm shunt on
+* every node, as in the start-up testbench, lets source stepping converge.
+.option rshunt=1e12
+
 * strip on its divider, with the pad route
 .subckt strip inj in cdet=50p
 rdiv1 inj  div  2990

@@ -1,23 +1,20 @@
-fanout: one core and 128 cores on one bias each, settled after power-up, reset held
+fanout: operating points of one core and of 128 cores on one bias each, reset held
 * -----------------------------------------------------------------------------
 * fanout.sp  Branch current of 128 cores on one bias against one core alone
 * -----------------------------------------------------------------------------
-* The currents are read at the end of a 1.5 ms power-up with reset held. An
-* operating point of three or more cores failed at cold: ngspice reported
-* singular internal nodes of the models, gmin and source stepping failed, and
-* its transient fallback ran only 10 us, far short of the board capacitors'
-* charge, and left every core at 4 nA.
+* Every core holds reset and sits on its own strip, so the only difference
+* between the two biases is the number of cores on their lines.
 .param paref=0.46
-.param ramp=1u
 .include benches/board.sp
 .param cbp=33n cbpc=33n cbpcg=3.9n
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
-* as in the start-up testbench: while the board capacitors hold vbp at the
-* supply n1 has no conducting path, and a 1 Tohm shunt on every node gives it
-* one; the reference turns on regeneratively partway up the ramp
-.option rshunt=1e12
-.option trtol=1
+* With three or more cores at cold, gmin and source stepping failed with a
+* singular matrix at the cores' reset-switch nodes, and ngspice's transient
+* fallback left every core at 4 nA. A 10 Gohm shunt on every node lets source
+* stepping converge. It moved the single core's current at cold by 0.01 %
+* against a 1.5 ms power-up with 1 Tohm (design notes, section 48).
+.option rshunt=1e10
 
 * one core on its own 50 pF strip and divider, reset held
 * The 0 V source meters the core's supply current.
@@ -52,7 +49,7 @@ xb4   vbp  vbpc vbnc lvl  paref vdd  vss  group16
 .ends group64
 
 * supplies, one meter for each bias
-vdd   vdd  0    pwl(0 0 {ramp} {vdd})
+vdd   vdd  0    {vdd}
 vbs1  vdd  vb1  0
 vbs2  vdd  vb2  0
 rlvl  lvl  0    1k
@@ -80,30 +77,16 @@ xa1   vbpl vbpcl vbnc2 lvl paref vdd 0 group64
 xa2   vbpl vbpcl vbnc2 lvl paref vdd 0 group64
 
 .control
-save v.xone.vm#branch vbs1#branch vbs2#branch vml#branch vbp1 vbp2 xbias1.vbpr xbias2.vbpr
-foreach a 1 2
-  foreach b 1 2 3 4
-    foreach c 1 2 3 4
-      foreach d 1 2 3 4
-        save v.xa{$a}.xb{$b}.xc{$c}.xd{$d}.vm#branch
-      end
-    end
-  end
-end
-tran 1u 1.5m 0 10u
+op
 
-* every figure is the average of the last 100 us
-meas tran ione avg v.xone.vm#branch from=1.4m to=1.5m
-* settling: the single core's change over the last 100 us
-meas tran iearly avg v.xone.vm#branch from=1.3m to=1.4m
-let settle_pct = (ione - iearly)/ione*100
+let ione = v.xone.vm#branch
 let ilo = ione*10
 let ihi = 0
 foreach a 1 2
   foreach b 1 2 3 4
     foreach c 1 2 3 4
       foreach d 1 2 3 4
-        meas tran icore avg v.xa{$a}.xb{$b}.xc{$c}.xd{$d}.vm#branch from=1.4m to=1.5m
+        let icore = v.xa{$a}.xb{$b}.xc{$c}.xd{$d}.vm#branch
         if icore < ilo
           let ilo = icore
         end
@@ -114,6 +97,7 @@ foreach a 1 2
     end
   end
 end
+
 * the worst core is the one furthest from the single core, either way
 let dlo = (ilo - ione)/ione*100
 let dhi = (ihi - ione)/ione*100
@@ -122,26 +106,26 @@ if abs(dhi) > abs(dlo)
 else
   let fanout_pct = dlo
 end
-meas tran bias1 avg vbs1#branch from=1.4m to=1.5m
-meas tran bias2 avg vbs2#branch from=1.4m to=1.5m
-meas tran line avg vml#branch from=1.4m to=1.5m
-let vdiff1 = v(vbp1) - v(xbias1.vbpr)
-let vdiff2 = v(vbp2) - v(xbias2.vbpr)
-meas tran vd1 avg vdiff1 from=1.4m to=1.5m
-meas tran vd2 avg vdiff2 from=1.4m to=1.5m
+
+* A dead reference is a solution of the solver, not of the chip, and must
+* fail the row.
+if ione < 100u
+  echo "reason: the single core draws less than 100 uA, the bias did not start"
+  let fanout_pct = -100
+end
+
 let one_core_ua = ione*1e6
 let low_core_ua = ilo*1e6
 let high_core_ua = ihi*1e6
-let bias_one_ua = bias1*1e6
-let bias_many_ua = bias2*1e6
-let line_na = -line*1e9
-let vbp_vbpr_one_mv = vd1*1e3
-let vbp_vbpr_many_mv = vd2*1e3
+let bias_one_ua = vbs1#branch*1e6
+let bias_many_ua = vbs2#branch*1e6
+let line_na = -vml#branch*1e9
+let vbp_vbpr_one_mv = (v(vbp1) - v(xbias1.vbpr))*1e3
+let vbp_vbpr_many_mv = (v(vbp2) - v(xbias2.vbpr))*1e3
 echo "one_core_ua = $&one_core_ua"
 echo "low_core_ua = $&low_core_ua"
 echo "high_core_ua = $&high_core_ua"
 echo "fanout_pct = $&fanout_pct"
-echo "settle_pct = $&settle_pct"
 echo "bias_one_ua = $&bias_one_ua"
 echo "bias_many_ua = $&bias_many_ua"
 echo "line_na = $&line_na"

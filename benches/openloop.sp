@@ -84,6 +84,12 @@ if $probing > 0.5
   echo "xm2_margin_mv = $&xm2_margin_mv"
   echo "gm_ms = $&gm_ms"
   echo "id_ua = $&id_ua"
+
+  * load and PMOS cascode, source-drain voltage over its saturation value
+  let xm4_margin_mv = (abs(@n.xdut.xcore.xamp.xm4.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xamp.xm4.nsg13_lv_pmos[vdss]))*1e3
+  let xm3_margin_mv = (abs(@n.xdut.xcore.xamp.xm3.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xamp.xm3.nsg13_lv_pmos[vdss]))*1e3
+  echo "xm4_margin_mv = $&xm4_margin_mv"
+  echo "xm3_margin_mv = $&xm3_margin_mv"
 end
 .endc
 .end

@@ -1660,22 +1660,70 @@ part tolerance of 10 % keeps k within 0.89 to 0.92. supply_step then gave
 on copies of the extracted channel's run folders, and 0.0726, 0.1466 and
 0.1588 fC from ``signoff sim`` at typ, cold and hot.
 
+47. Cost of the line drivers and the board filters
+==================================================
+
+With twelve cores on one bias the load lines lost 27 % of their current at
+typ and 42 % at hot, because the cores' gate current crossed the filter
+resistors and returned into the reference diode. vbp, vbpc and vbnc are now
+driven from copies of the reference lines, outside the loop, and the filter
+capacitors of vbp and vbpc moved to the board (33 nF to vdd on vbp, 33 nF to
+vdd and 3.9 nF to vss on vbpc, section 46). Rset went from 4.22 to 4.42 kohm
+to hold the input device copy's gm at 16.70 mS at typ (signoff run
+signoff/bias.toml, extracted bias).
+
+The table compares the last release with this one. Areas and the channel's
+rows come from ``signoff run`` on the extracted blocks and channel, the
+saturation margins from ``make margins`` on the schematic (openloop
+testbench with the device probes, source-drain or drain-source voltage over
+PSP's saturation voltage).
+
+===============================  =====================  =====================
+Figure                           Last release           Line drivers
+===============================  =====================  =====================
+Bias area                        47462 um2              9731.5 um2
+Channel area                     95583 um2              36632 um2
+ENC, typ slow fast cold hot      1446 1526 1333         1450 1535 1328
+                                 1324 1565 e            1336 1550 e
+Supply step, same corners        0.114 0.024 0.140      0.073 0.095 0.048
+                                 0.060 0.147 fC         0.147 0.159 fC
+Ready after a ramp, same         579 711 463            518 567 485
+                                 714 462 us             590 497 us
+Channel power, typ               0.896 mW               1.039 mW
+Load xm4 margin, slow and cold   81 and 157 mV          90 and 164 mV
+Cascode xm3 margin, slow, cold   67 and 63 mV           66 and 63 mV
+Input xm1 margin, slow, cold     150 and 248 mV         149 and 247 mV
+===============================  =====================  =====================
+
+The channel pays 0.14 mW for the drivers, within the 1.2 mW limit, and the
+array shares them, so its power per channel is 0.86 mW at typ. ENC moved by
+less than 1 %. The supply step rose at slow, cold and hot, because both
+lines now follow the supply through the board parts, and hot keeps 0.04 fC
+of margin. Start-up is faster at typ, slow and cold and slower by 22 and 35 us at
+fast and hot. The board carries two more pins and three parts.
+
 48. Operating point of many cores at cold
 =========================================
 
-The fanout testbench first took an operating point of 1 and of 128 cores on
-one bias. At cold with three or more cores ngspice reported singular
-internal nodes of the transistor models, dynamic and true gmin stepping and
-source stepping failed, and its transient fallback ran for 10 us only. That
-is far short of the board capacitors' charge, and it left every core at
-4 nA, so the figure was not an operating point at all.
+The fanout testbench takes an operating point of 1 and of 128 cores on one
+bias. At cold with three or more cores ngspice reported a singular matrix at
+nodes of the cores' feedback block (xfb_lead, xfb_phip, xfb_c1), dynamic and
+true gmin stepping and source stepping failed, and its transient fallback
+ran for 10 us only. That is far short of the board capacitors' charge, and it
+left every core at 4 nA, so the figure was not an operating point at all.
 
-Fix: the testbench powers the array up instead. The supply ramps from 0 V in
-1 us with reset held, the transient starts from zero on every node (uic),
-which is the true state before power-up, and the currents are read as the
-average over the last 100 us of 1.5 ms. The deck prints the single core's
-change over the 100 us before as settle_pct, so a reading taken before the
-board capacitors have charged is seen.
+Two ways round it were tried at cold on copies of the run folder. A power-up
+of 1.5 ms from 0 V with reset held gave a fanout of -0.145 % (single core
+543.96 uA) but ran for 24.5 minutes, and with the transient started from
+zero on every node (uic) it had not passed 3 us after 8 minutes. A shunt of
+1 Tohm on every node, as in the start-up testbench, did not help the
+operating point with 129 cores, and 1 Gohm had not converged after 5
+minutes. With 10 Gohm source stepping converged in 2 minutes, the single
+core drew 543.90 uA and the fanout read -0.144 %.
+
+Fix: the testbench keeps the operating point with a 10 Gohm shunt
+(rshunt), and fails its row with a reason when the single core draws less
+than 100 uA, which a dead reference would give.
 
 49. Bias lines rang on the bond wire in the array
 =================================================
