@@ -7,13 +7,15 @@ fanout: operating points of one core and of 128 cores on one bias each, reset he
 .param paref=0.46
 .include benches/board.sp
 .param cbp=33n cbpc=33n cbpcg=3.9n
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-4
 
 * With three or more cores at cold, gmin and source stepping failed with a
-* singular matrix at the cores' reset-switch nodes, and ngspice's transient
-* fallback left every core at 4 nA. A 10 Gohm shunt on every node lets source
-* stepping converge. It moved the single core's current at cold by 0.01 %
-* against a 1.5 ms power-up with 1 Tohm (design notes, section 48).
+* singular matrix at nodes of the cores' feedback blocks, and ngspice's
+* transient fallback left every core at 4 nA. A 10 Gohm shunt on every node
+* lets source stepping converge, with the default sparse solver: with KLU it
+* still failed at typ and slow. The shunt moved the single core's current at
+* cold by 0.01 % against a 1.5 ms power-up with 1 Tohm (design notes,
+* section 48).
 .option rshunt=1e10
 
 * one core on its own 50 pF strip and divider, reset held

@@ -1707,23 +1707,36 @@ fast and hot. The board carries two more pins and three parts.
 
 The fanout testbench takes an operating point of 1 and of 128 cores on one
 bias. At cold with three or more cores ngspice reported a singular matrix at
-nodes of the cores' feedback block (xfb_lead, xfb_phip, xfb_c1), dynamic and
+nodes of the cores' feedback blocks (xfb_lead, xfb_phip, xfb_c1), dynamic and
 true gmin stepping and source stepping failed, and its transient fallback
 ran for 10 us only. That is far short of the board capacitors' charge, and it
 left every core at 4 nA, so the figure was not an operating point at all.
 
-Two ways round it were tried at cold on copies of the run folder. A power-up
-of 1.5 ms from 0 V with reset held gave a fanout of -0.145 % (single core
-543.96 uA) but ran for 24.5 minutes, and with the transient started from
-zero on every node (uic) it had not passed 3 us after 8 minutes. A shunt of
-1 Tohm on every node, as in the start-up testbench, did not help the
-operating point with 129 cores, and 1 Gohm had not converged after 5
-minutes. With 10 Gohm source stepping converged in 2 minutes, the single
-core drew 543.90 uA and the fanout read -0.144 %.
+The attempts below ran on copies of the run folder with 129 cores.
 
-Fix: the testbench keeps the operating point with a 10 Gohm shunt
-(rshunt), and fails its row with a reason when the single core draws less
-than 100 uA, which a dead reference would give.
+=============================================  ==============================
+Attempt                                        Result
+=============================================  ==============================
+power-up over 1.5 ms, 1 Tohm shunt, sparse     cold -0.145 %, 24.5 minutes
+same, started from zero on every node (uic)    had not passed 3 us after
+                                               8 minutes with 9 cores
+same with KLU, 129 cores                       not done after 45 minutes
+operating point, 1 Tohm shunt, KLU             no convergence at cold
+operating point, 10 Gohm shunt, KLU            cold -0.144 %, fast, hot
+                                               converge, typ and slow fail
+1, 3 and 100 Gohm shunts, more iterations,     typ and slow fail
+node sets on the bias lines, ngspice optran
+temperature sweep from -20 C, KLU              slow -0.187 %, typ fails
+operating point, 10 Gohm shunt, sparse         every corner converges
+=============================================  ==============================
+
+Fix: the testbench takes the operating point with the default sparse solver
+and a 10 Gohm shunt on every node (rshunt). The shunt moved the single
+core's current at cold by 0.01 % against the power-up. The deck fails its
+row with a reason when the single core draws less than 100 uA, which a dead
+reference would give. ``signoff sim signoff/array.toml fanout`` then gave
+-0.365 (typ), -0.187 (slow), -0.542 (fast), -0.144 (cold) and -0.953 %
+(hot) in 6 minutes on five cores.
 
 49. Bias lines rang on the bond wire in the array
 =================================================

@@ -476,9 +476,11 @@ CI are listed below.
        channel's rows took 1241 s and the planted faults 585 s. That is over
        the 30-minute aim before any array testbench is added.
      - minor
-     - No testbench of the channel has been resized. The array's
-       testbenches are written as described under G5 in section 8.
-     - open: listed in signoff/pending
+     - make test signs off the channel on five cores while the unit tests
+       and the other configurations run in turn on the other three. The
+       array's testbenches are sized as described under G5 in section 8.
+       No testbench of the channel was resized.
+     - .ci/run on a clean clone, with its time in the README, section 5
 
 Findings D4 to D6 come with the next release and are not in this table yet,
 because the part they guard is not built, and signoff/pending lists them as
@@ -571,10 +573,13 @@ The findings, the fix as built and what covers each are listed below.
        where about 51 are left on 8 cores.
      - serious
      - The array testbench is one deck per corner, which gives 12 fC to
-       every channel, then 260 fC to channel 5, then the 10 mV step on vdd,
-       with the time step held to 5 ns. gain_spread runs a 2.2 us deck for
-       each seed.
-     - open: listed in signoff/pending
+       every channel, then 260 fC to channel 5, then the 10 mV step on vdd.
+       Each event is a corner of a source, where the solver restarts with a
+       fine step, and between events it may take 50 ns. A corner takes
+       about 40 s (design notes, section 49). gain_spread runs a 2.2 us deck
+       for each seed, and fanout is an operating point.
+     - array testbenches in CI at their corners, and the CI time in the
+       README, section 5
    * - G6
      - The extraction holds capacitance only, so no row sees vdd fall along
        the array. Twelve tiles fed from one end over a 20 um TopMetal2 rail

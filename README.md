@@ -424,7 +424,10 @@ Magic, KLayout and the IHP SG13G2 PDK. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed in `signoff/pending`. `.ci/run` installs the Python packages
 (pytest, numpy, matplotlib, klayout) and runs `make test` on a clean clone.
-That took 1415 s (23.6 minutes) on the 8-core design machine, with 359 tests.
+`make test` signs off the channel (`signoff/preamp.toml`) on five cores while
+the unit tests and the other configurations, the array's first, run in turn
+on the other three. That took CI_SECONDS s (CI_MINUTES minutes) on the 8-core
+design machine, with 359 tests.
 
 Every testbench uses a board resistor Rset of 4.42 kohm (E96) from rset to
 ground. It was chosen from the simulated input transconductance at typical,
