@@ -29,19 +29,20 @@ margins:
 	signoff sim $(CONFIG) openloop --corner $(CORNER) --at probe=1 --schematic
 
 # ---- checks -----------------------------------------------------------------
-# The channel's configuration runs on five cores while the unit tests and
-# the other configurations run in turn on three, because each alone leaves
-# cores idle in its longest runs. The logs are printed once both lanes end.
+# The channel's configuration runs beside the unit tests and the other
+# configurations in turn, each lane on every core, because either alone
+# leaves cores idle in its longest runs. The logs are printed once both lanes
+# end.
 LONG  := signoff/preamp.toml
 LANE  := $(filter-out %.limits.toml $(LONG),$(CONFIGS))
 
 test: extract
 	@mkdir -p build/logs; rm -f build/logs/*; \
-	( signoff run $(LONG) -j 5 > build/logs/$(notdir $(LONG)).log 2>&1; \
+	( signoff run $(LONG) -j 8 > build/logs/$(notdir $(LONG)).log 2>&1; \
 	  echo $$? > build/logs/$(notdir $(LONG)).rc ) & \
 	$(PYTHON) -m pytest -q tests > build/logs/pytest.log 2>&1; echo $$? > build/logs/pytest.rc; \
 	for config in $(LANE); do \
-	    signoff run $$config -j 3 > build/logs/$$(basename $$config).log 2>&1; \
+	    signoff run $$config -j 8 > build/logs/$$(basename $$config).log 2>&1; \
 	    echo $$? > build/logs/$$(basename $$config).rc; \
 	done; wait; \
 	status=0; for name in pytest $(notdir $(LANE) $(LONG)); do \

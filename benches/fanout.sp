@@ -15,8 +15,9 @@ fanout: operating points of one core and of 128 cores on one bias each, reset he
 * lets source stepping converge, with the default sparse solver: with KLU it
 * still failed at typ and slow. The shunt moved the single core's current at
 * cold by 0.01 % against a 1.5 ms power-up with 1 Tohm (design notes,
-* section 48).
-.option rshunt=1e10
+* section 48). gmin stepping never converged here, so it is skipped, with
+* the first plain iteration, and source stepping starts at once.
+.option rshunt=1e10 gminsteps=0 noopiter
 
 * one core on its own 50 pF strip and divider, reset held
 * The 0 V source meters the core's supply current.

@@ -1736,7 +1736,10 @@ core's current at cold by 0.01 % against the power-up. The deck fails its
 row with a reason when the single core draws less than 100 uA, which a dead
 reference would give. ``signoff sim signoff/array.toml fanout`` then gave
 -0.365 (typ), -0.187 (slow), -0.542 (fast), -0.144 (cold) and -0.953 %
-(hot) in 6 minutes on five cores.
+(hot) in 6 minutes on five cores. gmin stepping failed at every corner
+before source stepping converged, so it is now skipped (gminsteps=0, with
+noopiter). On copies of those run folders each corner then took 36 to 66 s
+and every figure stayed within 0.0001 %.
 
 49. Bias lines rang on the bond wire in the array
 =================================================

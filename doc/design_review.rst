@@ -476,8 +476,8 @@ CI are listed below.
        channel's rows took 1241 s and the planted faults 585 s. That is over
        the 30-minute aim before any array testbench is added.
      - minor
-     - make test signs off the channel on five cores while the unit tests
-       and the other configurations run in turn on the other three. The
+     - make test signs off the channel while the unit tests and the other
+       configurations run in turn beside it, both on every core. The
        array's testbenches are sized as described under G5 in section 8.
        No testbench of the channel was resized.
      - .ci/run on a clean clone, with its time in the README, section 5

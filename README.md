@@ -166,8 +166,9 @@ by release_pedestal, a feedback MIM drawn at the sampling load's size by
 model_gain, and the PMOS of the switch from x to Out on its NMOS's phase by
 paref_tracking. The planted layout
 fault (an input row's drains left open) is caught by LVS in
-`signoff run signoff/core.toml`. `signoff/pending`, which CI prints, is
-empty. On an earlier revision, with the core drawn and the bias and
+`signoff run signoff/core.toml`. `signoff/pending`, which CI prints, lists
+the parts of the drawn array and of the next release's review findings that
+are not built yet. On an earlier revision, with the core drawn and the bias and
 bandwidth blocks on their schematics, every testbench was also run once at
 twelve crossings outside the locked corners and met every row (design notes,
 section 17); that has not been rerun on the whole drawn channel.
@@ -424,9 +425,9 @@ Magic, KLayout and the IHP SG13G2 PDK. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed in `signoff/pending`. `.ci/run` installs the Python packages
 (pytest, numpy, matplotlib, klayout) and runs `make test` on a clean clone.
-`make test` signs off the channel (`signoff/preamp.toml`) on five cores while
-the unit tests and the other configurations, the array's first, run in turn
-on the other three. That took CI_SECONDS s (CI_MINUTES minutes) on the 8-core
+`make test` signs off the channel (`signoff/preamp.toml`) while the unit
+tests and the other configurations, the array's first, run in turn beside
+it, both on every core. That took CI_SECONDS s (CI_MINUTES minutes) on the 8-core
 design machine, with 359 tests.
 
 Every testbench uses a board resistor Rset of 4.42 kohm (E96) from rset to
