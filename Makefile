@@ -30,9 +30,10 @@ margins:
 
 # ---- checks -----------------------------------------------------------------
 # The channel's configuration runs beside the unit tests and the other
-# configurations in turn, each lane on every core, because either alone
-# leaves cores idle in its longest runs. The logs are printed once both lanes
-# end.
+# configurations in turn, each lane on every core. The second lane runs at a
+# lower priority, so the channel's rows finish first and its planted faults,
+# which rebuild the layout one at a time, leave their idle cores to it. The
+# logs are printed once both lanes end.
 LONG  := signoff/preamp.toml
 LANE  := $(filter-out %.limits.toml $(LONG),$(CONFIGS))
 
@@ -40,9 +41,9 @@ test: extract
 	@mkdir -p build/logs; rm -f build/logs/*; \
 	( signoff run $(LONG) -j 8 > build/logs/$(notdir $(LONG)).log 2>&1; \
 	  echo $$? > build/logs/$(notdir $(LONG)).rc ) & \
-	$(PYTHON) -m pytest -q tests > build/logs/pytest.log 2>&1; echo $$? > build/logs/pytest.rc; \
+	nice -n 10 $(PYTHON) -m pytest -q tests > build/logs/pytest.log 2>&1; echo $$? > build/logs/pytest.rc; \
 	for config in $(LANE); do \
-	    signoff run $$config -j 8 > build/logs/$$(basename $$config).log 2>&1; \
+	    nice -n 10 signoff run $$config -j 8 > build/logs/$$(basename $$config).log 2>&1; \
 	    echo $$? > build/logs/$$(basename $$config).rc; \
 	done; wait; \
 	status=0; for name in pytest $(notdir $(LANE) $(LONG)); do \
