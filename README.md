@@ -459,7 +459,7 @@ is listed in `signoff/pending`. `.ci/run` installs the Python packages
 (pytest, numpy, matplotlib, klayout) and runs `make test` on a clean clone.
 `make test` signs off the channel (`signoff/preamp.toml`) while the unit
 tests and the other configurations, the array's first, run in turn beside
-it at a lower priority, both on every core. That took CI_SECONDS s (CI_MINUTES minutes) on the 8-core
+it at a lower priority, both on every core. That took 1663 s (27.7 minutes, commit 4a0ded5) on the 8-core
 design machine, with 359 tests.
 
 Every testbench uses a board resistor Rset of 4.42 kohm (E96) from rset to
