@@ -1795,3 +1795,40 @@ The array start-up testbench read each channel's settling time with a meas
 named settled_{$ch}, whose name did not expand in that loop, so the ready
 time was not the channel's own. The time is now taken straight from the
 waveform as the last sample more than 1 mV from the final level.
+
+51. Array unbiased at cold in the spread testbench
+==================================================
+
+``signoff sim signoff/array.toml array_spread`` at cold read every Out near
+-20 uV and a gain spread of -106 %. The operating point had found a singular
+matrix at a core's feedback node (xdut.xcore10.xfb_lead), gmin and source
+stepping failed, and ngspice's transient fallback left the array without
+bias current.
+
+Fix: the array and array_spread testbenches shunt every node by 1 Tohm
+(rshunt), as the start-up testbench does, and source stepping then
+converges. On a copy of the cold run folder the first seed gave a gain
+spread of 0.373 % in 34 s. The array start-up testbench had the shunt
+already.
+
+52. CI over 30 minutes with the array
+=====================================
+
+With the array's configuration added, ``make test`` ran every configuration
+in turn, and ``.ci/run`` on a clean clone took 2089 s. The channel's
+configuration ran on five cores beside the others on three, and each lane
+left cores idle in its longest runs, most of all while the channel's three
+planted faults rebuilt the layout one after another (677 to 744 s).
+
+==========================================================  ===========
+Arrangement                                                 CI time
+==========================================================  ===========
+channel on 5 cores, other configurations on 3, fanout with  2089 s
+gmin stepping
+both lanes on 8 cores, fanout without gmin stepping         1927 s
+as above, the second lane at nice 10                        1663 s
+==========================================================  ===========
+
+Fix: both lanes may use every core, and the lane of the unit tests and the
+other configurations runs at a lower priority, so the channel's rows finish
+first and the second lane fills the cores that the fault stage leaves idle.
