@@ -1814,11 +1814,11 @@ already.
 52. CI over 30 minutes with the array
 =====================================
 
-With the array's configuration added, ``make test`` ran every configuration
-in turn, and ``.ci/run`` on a clean clone took 2089 s. The channel's
-configuration ran on five cores beside the others on three, and each lane
-left cores idle in its longest runs, most of all while the channel's three
-planted faults rebuilt the layout one after another (677 to 744 s).
+With the array's configuration added, ``make test`` ran the channel's
+configuration on five cores beside the others in turn on three, and
+``.ci/run`` on a clean clone took 2089 s. Each lane left cores idle in its
+longest runs, most of all while the channel's three planted faults were
+run one after another (677 to 744 s).
 
 ==========================================================  ===========
 Arrangement                                                 CI time
