@@ -35,6 +35,21 @@ proc pin {name layer x y} {
     select clear
 }
 
+# A kit device in a cell of its own, placed with the lower left corner of
+# its reference layers at (x, y).
+proc place {cell kind params reference x y} {
+    load $cell
+    box values 0 0 0 0
+    set params [dict merge [sg13g2::${kind}_defaults] $params]
+    sg13g2::${kind}_draw [sg13g2::${kind}_check $params]
+    select top cell
+    select area $reference
+    set found [select bbox]
+    select clear
+    load preamp
+    getcell $cell child [lindex $found 0] [lindex $found 1] parent [um $x] [um $y]
+}
+
 # Bounding box and labels of a block's GDS, read with KLayout: a dict with
 # bbox {x1 y1 x2 y2} and one {layer x y} for each label.
 set gds_reader {
@@ -95,10 +110,13 @@ set x_left [expr {$x_bw + $bw_x1}]
 # replicas of xm1 and of the load unit keep their fingers in the same
 # direction. vbp's pin is placed straight over the core's, so the longest
 # run is vbpc's, in the lowest of three tracks under the bias's vss rail.
-set y_track_vbpc [expr {$core_y2 + 2.0}]
-set y_track_vbp  [expr {$core_y2 + 3.5}]
-set y_track_vbnc [expr {$core_y2 + 5.0}]
-set y_bias       [expr {$core_y2 + 8.0 - $bias_y1}]
+# The damping resistors stand in a row between the core and the tracks.
+# TopMetal1 over xrispc's lower contact keeps 2.6 um from the core's.
+set y_res        [expr {$core_y2 + 2.5}]
+set y_track_vbpc [expr {$core_y2 + 7.0}]
+set y_track_vbp  [expr {$core_y2 + 8.5}]
+set y_track_vbnc [expr {$core_y2 + 10.0}]
+set y_bias       [expr {$core_y2 + 13.0 - $bias_y1}]
 set x_bias [expr {[lindex [at $core vbp] 0] - [lindex [at $bias vbp] 0]}]
 getcell preamp_bias child 0 0 parent [um $x_bias] [um $y_bias]
 
@@ -185,15 +203,33 @@ foreach bit {bw0 bw1} {
 # from In, which ends in the lower half of the core. Tracks are Metal3 and
 # the rises into the bias's pins Metal4. vbp and vbpc also run on in Metal3
 # to the right edge, where the board's filter capacitors are bonded.
+# vbp and vbpc each pass a damping resistor straight over the core's pin,
+# the core on its lower contact, the bias and the pin on its upper one.
 proc rise {x y1 y2} {
     rect m4 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
 }
 set x_right [expr {$x_bias + $bias_x2}]
 
+set damping_w 10.0
+set damping_l 2.0
+proc damping {name x} {
+    global y_res damping_w damping_l
+    set x1 [expr {$x - $damping_w / 2.0}]
+    place dev_$name rppd [dict create w $damping_w l $damping_l nx 1 \
+        guard 0 bar 0 vias 0 doports 0] pres $x1 [expr {$y_res + 0.43}]
+    set foot [expr {$y_res + 0.19}]
+    set head [expr {$y_res + $damping_l + 0.86 - 0.19}]
+    stack $x $foot 1 2
+    stack $x $head 1 2
+    list $foot $head
+}
+
 lassign [at $core vbp] x y
+lassign [damping xrisp $x] foot head
+rect m2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $foot
 lassign [moved [at $bias vbp] bias] x_pin y_pin
 set y_turn [expr {$y_pin - 1.5}]
-rect m2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $y_turn
+rect m2 [expr {$x - 0.15}] $head [expr {$x + 0.15}] $y_turn
 stack $x $y_turn 2 4
 rise $x $y_turn $y_pin
 stack $x $y_track_vbp 2 3
@@ -209,13 +245,34 @@ stack $x_pin $y_track_vbnc 3 4
 rise $x_pin $y_track_vbnc $y_pin
 
 lassign [at $core vbpc] x y
+lassign [damping xrispc $x] foot head
+rect m2 [expr {$x - 0.23}] $y [expr {$x + 0.23}] $foot
 lassign [moved [at $bias vbpc] bias] x_pin y_pin
-rect m2 [expr {$x - 0.23}] $y [expr {$x + 0.23}] $y_track_vbpc
+rect m2 [expr {$x - 0.23}] $head [expr {$x + 0.23}] $y_track_vbpc
 stack $x $y_track_vbpc 2 3
 rect m3 $x [expr {$y_track_vbpc - 0.3}] $x_right [expr {$y_track_vbpc + 0.3}]
 stack $x_pin $y_track_vbpc 3 4
 rise $x_pin $y_track_vbpc $y_pin
 set pin_vbpc [list [expr {$x_right - 0.3}] $y_track_vbpc]
+
+# ---- cascode gate capacitor -------------------------------------------------
+# xcpct stands between the supply spines and the bias. Its top plate comes
+# down in TopMetal1 onto vbpct at xrispc's lower contact, its bottom plate
+# goes to the vdd spine in Metal5.
+set cap_w 38.0
+set cap_l 70.0
+set x_cap [expr {$x_vss + 3.0}]
+set y_cap [expr {$y_vss_rail + 3.5}]
+place dev_xcpct cap_cmim [dict create w $cap_w l $cap_l wmax 0 lmax 0 doports 0] m5 $x_cap $y_cap
+set x_plate [expr {$x_cap + $cap_w / 2.0}]
+lassign [at $core vbpc] x y
+set foot [expr {$y_res + 0.19}]
+stack $x $foot 2 6
+rect m6 $x_plate [expr {$foot - 0.85}] [expr {$x + 0.85}] [expr {$foot + 0.85}]
+rect m6 [expr {$x_plate - 0.85}] [expr {$foot - 0.85}] [expr {$x_plate + 0.85}] [expr {$y_cap + 3.0}]
+set y_strap [expr {$y_cap + 2.0}]
+rect m5 [expr {$x_vdd - 0.45}] [expr {$y_strap - 0.5}] [expr {$x_cap + 1.0}] [expr {$y_strap + 0.5}]
+stack $x_vdd $y_strap 3 5
 
 # rset up through the bias's vdd rail to the top edge
 lassign [moved [at $bias rset] bias] x y
@@ -238,5 +295,24 @@ pin vdd   m1 {*}$pin_vdd
 pin vss   m1 {*}$pin_vss
 cd $out
 save preamp
-gds write preamp.gds
+gds write preamp_magic.gds
+
+# ---- EXTBlock ---------------------------------------------------------------
+# Magic writes rppd without EXTBlock (111/0). It is added over the damping
+# resistors' poly, 0.18 um wider (Rppd.d). The blocks bring their own.
+set extblock {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+for name in ("dev_xrisp", "dev_xrispc"):
+    cell = layout.cell(name)
+    poly = db.Region(cell.begin_shapes_rec(layout.layer(5, 0)))
+    body = db.Region(cell.begin_shapes_rec(layout.layer(128, 0)))
+    block = (poly + body).merged().interacting(body).sized(round(0.18 / layout.dbu))
+    cell.shapes(layout.layer(111, 0)).insert(block)
+layout.write(sys.argv[2])
+}
+exec python3 - preamp_magic.gds preamp.gds << $extblock
+file delete preamp_magic.gds
 quit -noprompt

@@ -169,6 +169,14 @@ def test_prefix_needs_whole_instance_name(tmp_path):
     assert_shares(values, {**KNOWN_RMS, "load": math.hypot(KNOWN_RMS["load"], 6e-5)})
 
 
+def test_damping_resistors_land_in_bias(tmp_path):
+    extra = ["onoise_total_r.xdut.xrisp.nr1_thermal = 6.0000000000e-05",
+             "onoise_total_r.xdut.xrispc.nr1_thermal = 2.0000000000e-05"]
+    dump = variant(tmp_path, extra=extra, total=math.hypot(KNOWN_TOTAL, 6e-5, 2e-5))
+    values = figures(run(dump))
+    assert_shares(values, {**KNOWN_RMS, "bias": math.hypot(KNOWN_RMS["bias"], 6e-5, 2e-5)})
+
+
 def test_flat_names_under_core_land_in_core(tmp_path):
     extra = ["onoise_total_n.xdut.xcore.xm7.nsg13_lv_nmos_idid = 7.0000000000e-05",
              "onoise_total_n.xdut.xcore.xamp_xm1.nsg13_lv_nmos_idid = 2.0000000000e-05"]

@@ -23,6 +23,8 @@ GROUPS = [
     ("switch",  "xdut.xcore.xfb"),
     ("switch",  "xdut.xbw"),
     ("bias",    "xdut.xbias"),
+    ("bias",    "xdut.xrisp"),
+    ("bias",    "xdut.xrispc"),
     ("bias",    "rset"),
     ("divider", "rdiv1"),
     ("divider", "rdiv2"),
