@@ -129,6 +129,52 @@ def test_results_table_known(tree):
     assert row["View"] == "not measured" and corners(row) == [""] * 5
 
 
+SETTING_ROW = """
+[[spec]]
+name = "line_loop"
+figure = "line_loop.loop_ohm"
+min = 0
+unit = "ohm"
+at = {cpad = ["0", "1p"]}
+about = "loop resistance"
+"""
+SETTING_VALUES = """line_loop,typ cpad=0,42.9,ohm,schematic
+line_loop,hot cpad=0,40.9,ohm,schematic
+line_loop,typ cpad=1p,19.8,ohm,schematic
+line_loop,hot cpad=1p,20.4,ohm,schematic
+"""
+
+
+def with_setting_row(tree, values=SETTING_VALUES):
+    edit(tree, "preamp.toml", lambda text: text + SETTING_ROW)
+    edit(tree, "signoff/preamp/spec/values.csv", lambda text: text + values)
+
+
+def test_row_with_settings_gives_a_line_each(tree):
+    with_setting_row(tree)
+    result = run(tree)
+    assert result.returncode == 0, result.stderr
+    main = tables(part(tree, "results"))[0]
+    assert corners(find(main, Figure="Loop resistance (cpad=0)")) == ["42.9", "", "", "", "40.9"]
+    assert corners(find(main, Figure="Loop resistance (cpad=1p)")) == ["19.8", "", "", "", "20.4"]
+    assert not [row for row in main if row["Figure"] == "Loop resistance"]
+
+
+@pytest.mark.parametrize("where, words", [
+    ("typ vdd=1.0", "exactly the row's parameters"),
+    ("typ cpad=0 vdd=1.0", "exactly the row's parameters"),
+    ("typ cpad=", "neither a corner"),
+])
+def test_row_with_settings_refuses_other_parameters(tree, where, words):
+    with_setting_row(tree, SETTING_VALUES + f"line_loop,{where},1.0,ohm,schematic\n")
+    assert_fails(tree, run(tree), words)
+
+
+def test_row_with_settings_refuses_a_second_value(tree):
+    with_setting_row(tree, SETTING_VALUES + "line_loop,hot cpad=1p,20.5,ohm,schematic\n")
+    assert_fails(tree, run(tree), "second value")
+
+
 def test_view_follows_the_netlists_of_the_run(tree):
     assert run(tree).returncode == 0
     main = tables(part(tree, "results"))[0]

@@ -42,6 +42,7 @@ STEP_COLUMNS = ("time_ns", "out_mv")
 CORNER_WHERE = re.compile(r"^(\w+)$")
 SAMPLE_WHERE = re.compile(r"^(\w+) sample (\d+)$")
 STATISTIC_WHERE = re.compile(r"^(\w+), (\S+) of (\d+) samples$")
+SETTING_WHERE = re.compile(r"^(\w+)((?: \w+=\S+)+)$")
 FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
 EXTRACTED_CORE = re.compile(rf"^\* {CORE}, extracted\b", re.M)
 EXTRACTED_CHANNEL = re.compile(r"^\* preamp, extracted\b", re.M)
@@ -103,6 +104,12 @@ LABELS = {
     "startup_mismatch":  "Ready after a supply ramp",
     "function_mismatch": "Out step from power-up, 12 fC",
     "pedestal_mismatch": "Pedestal at reset release",
+    "load_line_loop":    "vbp pin's loop resistance at resonance",
+    "cascode_line_loop": "vbpc pin's loop resistance at resonance",
+    "load_line_q":       "vbp pin's loop quality factor",
+    "cascode_line_q":    "vbpc pin's loop quality factor",
+    "line_ringing_open": "Out peak to peak, no charge, reset open",
+    "line_ringing_held": "Out peak to peak, no charge, reset held",
     "core_rise":         "Core with its bias, rise time, 50 pF",
     "lu_b":              "LU.b violations",
     "metal_space":       "Wide-metal spacing violations",
@@ -236,13 +243,21 @@ def read_values(path, config):
         if line["netlist"] not in ("schematic", "layout", "configured"):
             raise ValueError(f"{place}: unknown netlist {line['netlist']!r}")
         entry = measured.setdefault(name, {"unit": line["unit"], "netlist": line["netlist"],
-                                           "corners": {}, "samples": {}, "statistic": None})
+                                           "corners": {}, "settings": {}, "samples": {}, "statistic": None})
         if (line["unit"], line["netlist"]) != (entry["unit"], entry["netlist"]):
             raise ValueError(f"{place}: unit or netlist differs from the row's first line")
 
+        # A row with at = {...} holds one value for each setting at each
+        # corner, and only such a row may name its own parameters.
         where = line["where"]
+        own = config["rows"][name].get("at", {})
         if match := CORNER_WHERE.match(where):
             corner, slot, key = match.group(1), entry["corners"], match.group(1)
+        elif own and (match := SETTING_WHERE.match(where)):
+            setting = match.group(2).strip()
+            if {pair.split("=")[0] for pair in setting.split()} != set(own):
+                raise ValueError(f"{place}: {where!r} does not set exactly the row's parameters ({', '.join(own)})")
+            corner, slot, key = match.group(1), entry["settings"].setdefault(setting, {}), match.group(1)
         elif match := SAMPLE_WHERE.match(where):
             corner, slot, key = match.group(1), entry["samples"], (match.group(1), int(match.group(2)))
         elif match := STATISTIC_WHERE.match(where):
@@ -672,9 +687,11 @@ def results_rows(data):
             if measured is None:
                 rows.append([label, entry.get("unit", ""), limit, *[""] * len(corners), "not measured", keys[run["name"]]])
                 continue
-            cells = [format_value(measured["corners"][corner]) if corner in measured["corners"] else ""
-                     for corner in corners]
-            rows.append([label, measured["unit"], limit, *cells, view_of(run, name), keys[run["name"]]])
+            variants = [(label, measured["corners"])] if measured["corners"] else []
+            variants += [(f"{label} ({setting})", values) for setting, values in measured["settings"].items()]
+            for text, values in variants:
+                cells = [format_value(values[corner]) if corner in values else "" for corner in corners]
+                rows.append([text, measured["unit"], limit, *cells, view_of(run, name), keys[run["name"]]])
 
     # Model rows from the sweeps
     limits = {}
