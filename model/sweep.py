@@ -56,6 +56,8 @@ CDET_COLUMNS = ("corner", "cdet_pf", "quantity", "value", "unit", "view", "run",
 CHARGE_COLUMNS = ("corner", "q_fc", "quantity", "value", "unit", "view", "run", "status")
 RANGE_COLUMNS = ("corner", "view", "fall_pct", "q_fc", "gain_12fc_mv_fc", "run", "status")
 STEP_COLUMNS = ("time_ns", "out_mv")
+# Files of the fitted model testbench that every model deck includes
+FIT_FILES = ("preamp_card.sp", "header.spice", "board.sp")
 
 
 class SweepError(Exception):
@@ -320,7 +322,7 @@ def model_sweeps(corner, work, slots, steps):
 
         fitted = folder / "spec" / "model" / corner
         spice_init = folder / "spice"
-        for needed in (fitted / "preamp.osdi", fitted / "preamp_card.sp", fitted / "header.spice",
+        for needed in (fitted / "preamp.osdi", *(fitted / name for name in FIT_FILES),
                        spice_init / ".spiceinit"):
             if not needed.is_file():
                 raise SweepError(f"model testbench at {corner}: {needed} is missing")
@@ -329,7 +331,7 @@ def model_sweeps(corner, work, slots, steps):
         if sweep.exists():
             shutil.rmtree(sweep)
         sweep.mkdir(parents=True)
-        for name in ("preamp_card.sp", "header.spice"):
+        for name in FIT_FILES:
             shutil.copy(fitted / name, sweep / name)
         env = environment(spice_init)
         osdi = fitted / "preamp.osdi"

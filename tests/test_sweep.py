@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------
 
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -127,6 +128,13 @@ def test_model_deck_point():
     assert "pre_osdi /fit/preamp.osdi\n" in text
     assert "preamp_model\n" in text
     assert "\nwrdata step_q5f_cdet100p.txt v(out)\n" in text
+
+
+def test_model_deck_includes_only_copied_files():
+    text = sweep.model_deck(12, 50, Path("/fit/preamp.osdi"), "step_q12f_cdet50p")
+    included = re.findall(r"(?m)^\.include (\S+)$", text)
+    assert "board.sp" in included
+    assert sorted(included) == sorted(sweep.FIT_FILES)
 
 
 def test_model_deck_without_detector_fails(monkeypatch):
