@@ -350,8 +350,8 @@ def test_dynamic_range_known(tree):
     assert run(tree).returncode == 0
     (rows,) = tables(part(tree, "range"))
     assert [(row["Gain fall"], row["View"]) for row in rows] == [
-        ("1 %", "model"), ("1 %", "extracted core"), ("3 %", "model"), ("3 %", "extracted core"),
-        ("10 %", "model"), ("10 %", "extracted core")]
+        ("1 %", "model"), ("1 %", "extracted channel"), ("3 %", "model"), ("3 %", "extracted channel"),
+        ("10 %", "model"), ("10 %", "extracted channel")]
     assert corners(rows[0]) == ["77.5", "60.1", "120", "70.3", "84.6"]
     assert corners(rows[5]) == ["196", "156", "beyond", "failed", "211"]
 

@@ -812,7 +812,7 @@ def range_rows(data):
     rows = []
     for (fall, view), entry in sorted(data["ranges"].items(), key=lambda item: (item[0][0], VIEWS.index(item[0][1]))):
         runs = sorted({run for _, run in entry.values()})
-        rows.append([f"{fall:g} %", "extracted core" if view == "extracted" else view,
+        rows.append([f"{fall:g} %", "extracted channel" if view == "extracted" else view,
                      *[entry[corner][0] for corner in data["corners"]], ", ".join(model_keys[run] for run in runs)])
     return rows
 
@@ -1035,14 +1035,14 @@ def plot_step(data, path):
             times, levels = data["steps"][(corner, view)]
             axes.plot(times, levels, style, color=tint, linewidth=1.2)
         handles.append(Line2D([], [], color=tint, label=corner))
-    handles.append(Line2D([], [], color="0.4", label="extracted core"))
+    handles.append(Line2D([], [], color="0.4", label="extracted channel"))
     handles.append(Line2D([], [], color="0.4", linestyle="--", label="model"))
     axes.set_xlabel("time after the charge step (ns)")
     axes.set_ylabel("Out above baseline (mV)")
     axes.grid(True, linewidth=0.3)
     axes.legend(handles=handles, fontsize=7, loc="lower right")
     figure.tight_layout(rect=(0, 0.05, 1, 1))
-    save(figure, path, f"12 fC, 50 pF, BW=00. Solid: extracted core, dashed: model.\n"
+    save(figure, path, f"12 fC, 50 pF, BW=00. Solid: extracted channel, dashed: model.\n"
                        f"Waveforms in build/model/steps from make model. {PNG_NOTE}")
     plt.close(figure)
 
@@ -1066,7 +1066,7 @@ def plot_cdet(data, path):
     rise.set_xlabel("detector capacitance (pF)")
     noise.legend(fontsize=6, ncol=5, loc="upper left")
     figure.tight_layout(rect=(0, 0.05, 1, 1))
-    save(figure, path, f"12 fC, BW=00. ENC: extracted core, noise bench. Rise: model (lines), extracted core (points).\n"
+    save(figure, path, f"12 fC, BW=00. ENC: extracted channel, noise bench. Rise: model (lines), extracted channel (points).\n"
                        f"{model_runs(data, data['cdet'])}. {PNG_NOTE}")
     plt.close(figure)
 
@@ -1090,7 +1090,7 @@ def plot_charge(data, path):
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="lower left")
     figure.tight_layout(rect=(0, 0.05, 1, 1))
-    save(figure, path, f"50 pF, BW=00. Lines: model, points: extracted core.\n"
+    save(figure, path, f"50 pF, BW=00. Lines: model, points: extracted channel.\n"
                        f"{model_runs(data, data['charge'])}. {PNG_NOTE}")
     plt.close(figure)
 
