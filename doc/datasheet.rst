@@ -82,6 +82,16 @@ moves Out least over the corners (design notes, section 46). Every testbench
 that contains the bias simulates each capacitor behind a bond wire of 2 nH
 and 0.2 ohm, and each part has its own 0.5 nH and 50 mohm in series.
 
+The bond wire and the board part form a series loop with the gate
+capacitance of the line. On vbpc that loop resonates near 5.5 GHz, where the
+common-gate PMOS cascode shows a negative resistance at its gate, so the
+core reaches each pin through an rppd of about 59 ohm (xrisp, xrispc), and a
+4 pF MIM from vbpc's core side to vdd (xcpct) keeps the resistor in the loop
+when a pad's capacitance sits on the pin. The loop's resistance and quality
+factor at its series resonance are rows of the channel's sign-off, with no
+pad and with 1 pF of pad on each pin. The kit's input pad has 0.22 pF
+(sg13g2_IOPadIn, typical Liberty).
+
 3. Block diagram
 ================
 
@@ -186,12 +196,9 @@ and 27 C to its limit.
 ==============
 
 The curves below are drawn by ``make datasheet`` from the waveforms and
-sweeps that ``make model`` records, with BW=00 throughout. The records were
-made on the revision before the baseline reference mode was added (commit
-501a4f2), without the switch from x to Out, which since adds 1.5 to 2.3 ns
-to the rise time at 50 pF (design notes, section 39). The sign-off rows of
-section 5 are from the current revision. Each picture names
-its run in its bottom line.
+sweeps that ``make model`` records, with BW=00 throughout, on the revision
+of the sign-off rows of section 5. Each picture names its run in its bottom
+line.
 
 .. figure:: datasheet_step.png
 
@@ -355,9 +362,10 @@ The channel and its core are shown below. The pictures are made by
 .. figure:: preamp_layout.png
 
    Layout of the channel, drawn by ``layout/preamp.tcl``: the bias
-   generator over the right part of the core, and the bandwidth block left
-   of the core beside its Out capacitor. The pins of vbp and vbpc are at
-   the right edge.
+   generator over the right part of the core, the damping resistors in a
+   row between them, vbpc's MIM left of the bias, and the bandwidth block
+   left of the core beside its Out capacitor. The pins of vbp and vbpc are
+   at the right edge.
 
 .. figure:: preamp_core_layout.png
 
@@ -386,6 +394,10 @@ The items below are outside what the sign-off runs show.
   simulated. Coupling between channels through the shared bias lines is
   simulated on the twelve-channel array (signoff/array.toml), with the
   wiring between its blocks taken from the schematic.
+* Magic extracts no inductance. The bond wires and board parts on vbp and
+  vbpc are bench models (2 nH and 0.2 ohm, then 0.5 nH and 50 mohm per
+  part), and a pad's capacitance on those pins is simulated only in the
+  line_loop testbench, at 0 and 1 pF.
 * Antenna rules are not run on the layouts.
 
 14. Open items

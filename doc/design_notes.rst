@@ -1832,3 +1832,71 @@ as above, the second lane at nice 10                        1663 s
 Fix: both lanes may use every core, and the lane of the unit tests and the
 other configurations runs at a lower priority, so the channel's rows finish
 first and the second lane fills the cores that the fault stage leaves idle.
+
+53. Bias pins rang on their bond wires at hot
+=============================================
+
+With the datasheet's board parts on vbp and vbpc, the extracted channel at
+hot rang at 5.5 GHz once reset opened, and went on ringing after reset was
+held again. Out swung 20.0 mV peak to peak, about 9 fC, and vbpc 239 mV
+(ringing testbench, trapezoidal integration). Every other testbench
+integrates with Gear at steps of 20 ps or more, which damps a 5.5 GHz mode
+faster than it grows, so none of them showed it.
+
+Cause: vbpc ran from its pin straight to the gates of the PMOS cascode xm3,
+held on chip only by the weak diode pair of its driver. The bond wire and
+board part (2.5 nH) resonate with those gates, and the common-gate cascode
+shows a negative resistance at its gate there. The loop's resistance at its
+series resonance was -0.61 ohm at hot on the extraction and +0.14 ohm on the
+schematic. vbp stayed positive, but near 0.6 ohm, with a quality factor of
+29 to 37 at typ and hot.
+
+Fix: as in the array (section 49), the core reaches each pin through a
+10 um by 2 um rppd (xrisp and xrispc, about 59 ohm). The resistors alone
+held vbpc's loop at 28 ohm at hot, but 1 pF of pad capacitance on the pin
+carried the resonance past the resistor and left 2.6 ohm. A 38 um by 70 um
+MIM from vbpc's core side to vdd (xcpct, about 4 pF) keeps the resistor in
+the loop. It stands in the empty corner left of the bias, so the channel
+grew only by the row of resistors, 5 um in height.
+
+The table compares the two channels at hot, extracted, from
+``signoff sim signoff/preamp.toml ringing line_loop --corner hot`` on
+each. Loop figures are the worst of reset open and held.
+
+================================  ===================  ===================
+Figure at hot                     Without damping      With damping
+================================  ===================  ===================
+Out peak to peak, reset open      20.0 mV              0.048 mV
+Out peak to peak, reset held      17.9 mV              0.012 mV
+vbpc loop, no pad and 1 pF pad    -0.61 and 0.69 ohm   49.0 and 24.8 ohm
+vbp loop, no pad and 1 pF pad     0.72 and 0.62 ohm    40.9 and 20.4 ohm
+Worst quality factor              none (negative), 60  0.93
+================================  ===================  ===================
+
+Run once outside CI, at ff, 1.32 V, 60 C and at tt, 1.32 V, 60 C, the
+damped channel gave Out 0.068 and 0.042 mV peak to peak with reset open,
+loop resistances of at least 20.2 ohm and quality factors of at most 0.99.
+The supply step at hot, taken again with trapezoidal integration on a copy
+of the run folder, gave 0.160 fC, the same as with Gear.
+
+The resistors' thermal noise reaches the load's gates, so the ENC rose by
+about 1 % at every corner, to 1464 e at typ and 1562 e at hot, against 1450
+and 1550 e in the last release's CI run (``signoff run
+signoff/preamp.toml``, extracted). The supply step moved by at most
+0.001 fC (0.160 fC at hot), start-up and power did not move, and the
+channel's area grew from 36632 to 37457 um2.
+
+
+54. Model sweeps failed on the board parts
+==========================================
+
+``make model`` recorded all 130 points of the model's sweeps as failed,
+while every point of the extracted channel finished. The model's step deck
+is made from the tran testbench, which has included ``benches/board.sp``
+since the bias lines went to board pins, but the sweep copied only the
+model card and the header into its folder, so ngspice stopped at the
+include.
+
+Fix: ``model/sweep.py`` copies every file that the model's deck includes
+(among them board.sp), and a unit test holds the deck's includes to that
+list.

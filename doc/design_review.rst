@@ -423,8 +423,8 @@ configurations). Its cells, testbenches, documents and CI waveforms were
 read, and single testbenches were run on the extracted channel at the locked
 corners and at crossings, on the blocks' schematics where a case needs
 several cores on one bias. Every row held at each crossing tried. The
-findings on the array that the specification announces and on the time of
-CI are listed below.
+findings on the array that the specification announces, on the time of CI
+and on the bias pins' bond wires are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -481,6 +481,13 @@ CI are listed below.
        array's testbenches are sized as described under G5 in section 8.
        No testbench of the channel was resized.
      - .ci/run on a clean clone, with its time in the README, section 5
+   * - D7
+     - Extracted channel, hot, board parts, trapezoidal integration: Out
+       rang at 5.5 GHz, 20 mV peak to peak, hidden by Gear.
+     - serious
+     - 59 ohm rppd to each pin, 4 pF behind vbpc's (design notes,
+       section 53).
+     - ringing and line_loop rows at every corner
 
 Findings D4 to D6 come with the next release and are not in this table yet,
 because the part they guard is not built, and signoff/pending lists them as

@@ -250,6 +250,14 @@ and their counterparts are listed below.
        section 46). vbnc keeps an RC filter on chip, because unfiltered it
        adds about 210 e through the boosted cascode (design notes,
        section 6).
+   * - none
+     - damping of the bias pins
+     - xrisp and xrispc (59 ohm rppd from the vbp and vbpc pins to the
+       core), xcpct (4 pF MIM from vbpc's core side to vdd)
+     - New. The original's lines had no bond wire in series. On the pins,
+       vbpc's bond wire resonates with the cascode's gates at 5.5 GHz,
+       where the cascode shows a negative resistance (design notes,
+       section 53).
 
 4. Stages not carried over
 ==========================
