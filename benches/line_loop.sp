@@ -50,10 +50,13 @@ save vlvbp#branch vlvbpc#branch
 * crossing, and the least is kept. The quality factor is f dX/df over 2 R
 * there, which is w L / R for a series circuit, and the largest is kept. A
 * crossing with no positive resistance counts as a quality factor of 1e6.
+* A line with no crossing prints no figure, so its rows fail.
 set worst_vbp = 1e6
 set worst_vbpc = 1e6
 set q_vbp = 0
 set q_vbpc = 0
+set found_vbp = 0
+set found_vbpc = 0
 foreach state 1 0
   if $state = 0
     alter vrst dc = 0
@@ -89,6 +92,7 @@ foreach state 1 0
         end
         echo "line_loop: line $pin, rstb $state, crossing at $&hz Hz, $&crossing ohm, Q $&quality"
         if $pin = 0
+          set found_vbp = 1
           if crossing < $worst_vbp
             set worst_vbp = "$&crossing"
           end
@@ -96,6 +100,7 @@ foreach state 1 0
             set q_vbp = "$&quality"
           end
         else
+          set found_vbpc = 1
           if crossing < $worst_vbpc
             set worst_vbpc = "$&crossing"
           end
@@ -109,9 +114,17 @@ foreach state 1 0
     destroy
   end
 end
-echo "vbp_loop_ohm = $worst_vbp"
-echo "vbpc_loop_ohm = $worst_vbpc"
-echo "vbp_loop_q = $q_vbp"
-echo "vbpc_loop_q = $q_vbpc"
+if $found_vbp = 1
+  echo "vbp_loop_ohm = $worst_vbp"
+  echo "vbp_loop_q = $q_vbp"
+else
+  echo "line_loop: no series resonance on vbp from 1 MHz to 30 GHz"
+end
+if $found_vbpc = 1
+  echo "vbpc_loop_ohm = $worst_vbpc"
+  echo "vbpc_loop_q = $q_vbpc"
+else
+  echo "line_loop: no series resonance on vbpc from 1 MHz to 30 GHz"
+end
 .endc
 .end

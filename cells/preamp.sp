@@ -10,7 +10,7 @@ xbias  rset vbp  vbpc vbnc vdd  vss  preamp_bias
 * The pins' bond wires and board parts, about 2.5 nH, resonate with the
 * cascode's gates near 5.5 GHz, where the common-gate cascode shows a
 * negative resistance at its gate. Each line reaches the core through about
-* 60 ohm, as in the array, which holds the loop's resistance near 40 ohm.
+* 60 ohm, as in the array, which leaves 19 ohm or more in each loop.
 xrisp  vbp  vbpt  vss  rppd w=10u l=2u
 xrispc vbpc vbpct vss  rppd w=10u l=2u
 * A pad's capacitance on vbpc would carry the resonance past the resistor.
