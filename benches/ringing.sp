@@ -8,7 +8,8 @@ ringing: bias lines on their bond wires, Out with no charge
 .param cbp=33n cbpc=33n cbpcg=3.9n
 
 * Trapezoidal integration adds no damping. Gear at the step caps of the other
-* testbenches damps a 5.5 GHz mode faster than it can grow, and hides it.
+* testbenches damps a 5.5 GHz mode faster than it can grow, and hides it. A
+* 10 ps cap gives 18 steps to a period at 5.5 GHz.
 .option method=trap reltol=1e-4
 
 * channel and board
@@ -37,7 +38,7 @@ cdet  div  in   50p
 
 .control
 save out vbp vbpc
-tran 5p 320n 0 5p
+tran 10p 320n 0 10p
 
 * settled windows after release and after reset
 meas tran open_max max v(out) from=70n to=170n

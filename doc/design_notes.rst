@@ -1838,7 +1838,7 @@ first and the second lane fills the cores that the fault stage leaves idle.
 
 With the datasheet's board parts on vbp and vbpc, the extracted channel at
 hot rang at 5.5 GHz once reset opened, and went on ringing after reset was
-held again. Out swung 20.0 mV peak to peak, about 9 fC, and vbpc 239 mV
+held again. Out swung 19.9 mV peak to peak, about 9 fC, and vbpc 238 mV
 (ringing testbench, trapezoidal integration). Every other testbench
 integrates with Gear at steps of 20 ps or more, which damps a 5.5 GHz mode
 faster than it grows, so none of them showed it.
@@ -1866,7 +1866,7 @@ each. Loop figures are the worst of reset open and held.
 ================================  ===================  ===================
 Figure at hot                     Without damping      With damping
 ================================  ===================  ===================
-Out peak to peak, reset open      20.0 mV              0.048 mV
+Out peak to peak, reset open      19.9 mV              0.048 mV
 Out peak to peak, reset held      17.9 mV              0.012 mV
 vbpc loop, no pad and 1 pF pad    -0.61 and 0.69 ohm   49.0 and 24.8 ohm
 vbp loop, no pad and 1 pF pad     0.72 and 0.62 ohm    40.9 and 20.4 ohm
