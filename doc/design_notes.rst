@@ -1900,3 +1900,15 @@ include.
 Fix: ``model/sweep.py`` copies every file that the model's deck includes
 (among them board.sp), and a unit test holds the deck's includes to that
 list.
+
+55. CI over 30 minutes with the bias pins' testbenches
+======================================================
+
+``.ci/run`` on a clean clone took 2764 s with the ringing testbench at a
+5 ps step cap, and 2850 s at 10 ps, against 1663 s before the bias pins'
+testbenches. The 10 ps cap gives the same figures at every corner in half
+the time (19.9 against 20.0 mV on the undamped channel at hot), but the
+channel's rows still took 1825 s against 1876 s, so the ringing testbench
+is not the main cause. Both lanes now end together: the unit tests alone
+took 1735 s at the lower priority. The cause of the rest is not isolated,
+and CI stays over its 30-minute aim.

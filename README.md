@@ -401,7 +401,8 @@ The reduction drops the capacitance of the resistor bodies to the n-well or
 substrate under them, which the kit's resistor models already hold (design
 notes, section 31). Every body of xrf3, xra and xrd joins vss, each with at
 least 89 % of its coupling on that net. The bodies of xrisp and xrispc join
-vss with 72 % of theirs, the rest being the wiring that crosses them.
+vss with 72 % of theirs, and nearly all of the rest couples to their own two
+ends.
 
 ### 3.1 Ratios across blocks
 
@@ -475,8 +476,13 @@ is listed in `signoff/pending`. `.ci/run` installs the Python packages
 (pytest, numpy, matplotlib, klayout) and runs `make test` on a clean clone.
 `make test` signs off the channel (`signoff/preamp.toml`) while the unit
 tests and the other configurations, the array's first, run in turn beside
-it at a lower priority, both on every core. That took 1663 s (27.7 minutes, commit 4a0ded5) on the 8-core
-design machine, with 359 tests.
+it at a lower priority, both on every core. On a clean clone of commit
+247e429 that took 2850 s (47.5 minutes) on the 8-core design machine, with
+366 tests, over the 30-minute aim. The channel's rows took 1825 s and its
+planted faults 934 s, while the unit tests took 1735 s at the lower
+priority and the array's rows 920 s after them, so both lanes ended
+together. The same arrangement took 1663 s at commit 4a0ded5, before the
+testbenches of the bias pins (design notes, section 55).
 
 Every testbench uses a board resistor Rset of 4.42 kohm (E96) from rset to
 ground. It was chosen from the simulated input transconductance at typical,
